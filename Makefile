@@ -4,8 +4,9 @@ CONFIG ?= signoff/ilomix.toml
 BENCH ?= mixer_2g0
 CORNER ?= tt
 PYTHON ?= python3
+PROBES ?= benches/stress.spi
 
-.PHONY: mixer bench test signoff probes clean
+.PHONY: mixer bench test signoff probes im3 clean
 
 # Run the whole mixer at typical
 mixer:
@@ -23,11 +24,17 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# Run the whole-mixer two-tone at tt and slow_cold, outside CI
+im3:
+	rm -rf build/im3
+	signoff sim benches/long.toml mixer_im3_m21 mixer_im3_m18 --corner tt,slow_cold -j 4 --out build/signoff/im3
+	$(PYTHON) -m measure.im3_summary build/im3
+
 clean:
 	rm -rf build
 
 # Regenerate the stress probes of lo_drive
 probes:
-	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 \
-		--out benches/stress.spi cells/ilomix.spice cells/balun_rf.spice \
+	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
+		--out $(PROBES) cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice

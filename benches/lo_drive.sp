@@ -1,13 +1,16 @@
 ilomix LO drive range and device stress
 * Three whole-mixer runs at LO -3, 0 and +6 dBm with the RF at its largest
-* input. The RF tone of -9 dBm has the peak of two tones of -15 dBm each.
-* Every run starts as after an idle LO: the chain latched with LOP low and
-* every quad gate at VG0, so the first LO edges are in the stress maxima.
+* input, and one at LO 0 dBm with a small RF tone for the compression. The RF
+* tone of -9 dBm has the peak of two tones of -15 dBm each. Every run starts
+* as after an idle LO: the chain latched with LOP low and every quad gate at
+* VG0, so the first LO edges are in the stress maxima.
 
 .param frf = 2.00e9
 .param flo = 1.98e9
 .param prf = -9
 .param plo = 0
+.param tones = 1
+.param frf2 = frf
 .include "$ROOT/benches/mixer_setup.spi"
 
 * Latch the chain as mismatch would after an idle LO
@@ -18,16 +21,22 @@ ilomix LO drive range and device stress
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ifp) v(ifn) v(rfsource) v(xdut.xlimiter.inp)
 .include "$ROOT/benches/stress.save.spi"
 
-* Clear running maxima
+* Clear running extremes
 set stress_vce = -1
 set stress_vbe_reverse = -1
 set stress_icnx = -1
 set stress_vgs = -1
+set stress_headroom = 99
 set stress_limb = -1
 
-* Run each LO power
+* Take TIA headroom over the record window
+set stress_from = 50n
+set stress_to = 100n
+
+* Run each LO power at the largest RF input
 foreach power -3 0 6
   alterparam plo = $power
   reset
@@ -50,11 +59,21 @@ foreach power -3 0 6
   end
 end
 
-* Print the largest stress
+* Run a small RF tone at LO 0 dBm
+alterparam plo = 0
+alterparam prf = -25
+reset
+tran 10p 100n 0 4p
+let ifd = v(ifp) - v(ifn)
+let vs = v(rfsource)
+wrdata small_0dbm.txt ifd vs
+
+* Print the extremes
 echo "vce_max_v = $stress_vce"
 echo "vbe_reverse_max_v = $stress_vbe_reverse"
 echo "icnx_max_ma = $stress_icnx"
 echo "vgs_max_v = $stress_vgs"
+echo "tia_vce_min_v = $stress_headroom"
 let limiter_swing = $stress_limb/2
 echo "limiter_swing_v = $&limiter_swing"
 .endc

@@ -4,6 +4,8 @@
 
 .param prf = -25
 .param plo = 0
+.param tones = 1
+.param frf2 = frf
 .include "$ROOT/benches/mixer_setup.spi"
 
 .control

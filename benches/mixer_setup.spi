@@ -1,5 +1,6 @@
 * Whole-mixer test setup
-* The including deck sets frf, flo, prf (dBm available) and plo (dBm).
+* The including deck sets frf, flo, prf (dBm available a tone), plo (dBm), and
+* tones (1 or 2) with frf2 for a second RF tone at the level of the first.
 
 .include "$ROOT/cells/balun_rf.spice"
 .include "$ROOT/cells/ilomix.spice"
@@ -7,12 +8,14 @@
 * Set levels
 .param vrf = 'sqrt(8*50*1e-3*pow(10, prf/10))'
 .param vlo = 'sqrt(8*50*1e-3*pow(10, plo/10))'
+.param vrf2 = '(tones - 1)*vrf'
 
 * Supply
 Vdd vdd 0 {vdd}
 
 * RF source, 50 ohm, with a current probe at the port
-Vrf rfsource 0 sin(0 {vrf} {frf})
+Vrf rfsource rftone sin(0 {vrf} {frf})
+Vrf2 rftone 0 sin(0 {vrf2} {frf2})
 Rrf rfsource rfmeter 50
 Vrfmeter rfmeter rf 0
 

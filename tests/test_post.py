@@ -213,42 +213,42 @@ def test_settle_missing_file_fails(tmp_path):
     failed(run("post_settle", "startup.txt", folder=tmp_path), "file is missing")
 
 
-def stress_columns(time, vce, vgs, vbe, icnx, limb):
-    return {"vce_q1": vce * np.sin(2e8 * time) ** 2, "vce_q2": np.full_like(time, 0.9),
-            "vgs_m1": vgs * np.cos(2e8 * time), "vbe_q1": vbe * np.cos(2e8 * time) ** 2,
-            "icnx_q1": np.full_like(time, icnx), "limb": 1.0 + limb * np.sin(2e8 * time)}
-
-
 @pytest.mark.parametrize("reverse", [False, True])
-def test_lo_drive_worst_values(tmp_path, reverse):
-    gains = {"lo_m3dbm": 1.0, "lo_0dbm": 2.5, "lo_p6dbm": 1.8}
-    stress = [(1.2, 3.1, -0.8, 2.1e-3, 0.5), (1.45, -2.9, -0.6, 1.7e-3, 0.4),
-              (1.3, 2.0, -0.2, 1.0e-3, 0.3), (0.7, 1.0, 0.5, 0.1e-3, 0.1)]
-    if reverse:
-        stress.reverse()
-    for (name, gain), values in zip(gains.items(), stress):
-        columns = mixer_columns(gain, 60e6, 40e6, 0.2e-9)
-        columns.update(stress_columns(columns["time"], *values))
-        wavefile.write(tmp_path / f"{name}.txt", columns)
-    time = np.linspace(0.0, 150e-9, 301)
-    wavefile.write(tmp_path / "hold.txt", {"time": time, **stress_columns(time, *stress[3])})
+def test_lo_drive_spread_and_compression(tmp_path, reverse):
+    gains = {"lo_m3dbm": 1.0, "lo_0dbm": 2.5, "lo_p6dbm": 1.8, "small": 2.9}
+    for name, gain in gains.items():
+        wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
 
-    names = [f"{name}.txt" for name in gains]
+    names = [f"{name}.txt" for name in gains if name != "small"]
     if reverse:
         names.reverse()
-    result = figures(run("post_lo_drive", "--gain", *names, "--stress", "hold.txt",
+    result = figures(run("post_lo_drive", "--gain", *names, "--small", "small.txt", "--large", "lo_0dbm.txt",
                          "--rf", "60e6", "--lo", "40e6", folder=tmp_path))
     for name, gain in gains.items():
         assert result[f"gain_{name}_db"] == pytest.approx(gain, abs=0.1)
     assert result["gain_spread_db"] == pytest.approx(1.5, abs=0.05)
-    assert result["vce_max_v"] == pytest.approx(1.45, abs=1e-3)
-    assert result["vgs_max_v"] == pytest.approx(3.1, abs=1e-3)
-    assert result["vbe_reverse_max_v"] == pytest.approx(0.8, abs=1e-3)
-    assert result["icnx_max_ma"] == pytest.approx(2.1, abs=1e-3)
-    assert result["limiter_swing_v"] == pytest.approx(0.5, abs=1e-3)
+    assert result["gain_compression_db"] == pytest.approx(0.4, abs=0.05)
 
 
-def test_lo_drive_prints_only_present_stress(tmp_path):
+def test_lo_drive_expansion_is_negative(tmp_path):
+    for name, gain in (("low", 0.5), ("high", 0.2), ("small", 0.0)):
+        wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
+    result = figures(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt",
+                         "--large", "low.txt", "--rf", "60e6", "--lo", "40e6", folder=tmp_path))
+    assert result["gain_compression_db"] == pytest.approx(-0.5, abs=0.05)
+
+
+def test_lo_drive_compression_needs_both_files(tmp_path):
+    failed(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt",
+               "--rf", "60e6", "--lo", "40e6", folder=tmp_path), "needs both --small and --large")
+
+
+def test_lo_drive_large_must_be_a_gain_file(tmp_path):
+    failed(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt", "--large", "mid.txt",
+               "--rf", "60e6", "--lo", "40e6", folder=tmp_path), "is not one of the --gain files")
+
+
+def test_lo_drive_without_small_prints_gains_only(tmp_path):
     for name, gain in (("low", 0.5), ("high", 0.2)):
         wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
     result = figures(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--rf", "60e6", "--lo", "40e6",

@@ -27,13 +27,47 @@ def test_flatten_maps_ports_and_inner_nets():
 
 def test_lines_take_vce_forward_and_scale_current_by_nx():
     saves, body = probes.probe_lines(devices())
-    assert saves == ["@q.xdut.xcore.xq1.qnpn13g2[ic]"]
+    assert "@q.xdut.xcore.xq1.qnpn13g2[ic]" in saves
+    assert {"v(vdd)", "v(rf)", "v(xdut.xcore.mid)", "v(out)"} <= set(saves)
+    assert "0" not in saves and "v(0)" not in saves
     text = "\n".join(body)
-    assert "vecmax((v(vdd)-v(xdut.xcore.mid)))" in text
-    assert "vecmax((v(xdut.xcore.mid)-v(rf)))" in text
-    assert "@q.xdut.xcore.xq1.qnpn13g2[ic]/4*1000" in text
-    assert "vecmax(abs(v(rf)-v(vdd)))" in text
-    assert "vecmax(abs(v(rf)-v(out)))" in text
+    assert "foreach stress_expr v(vdd)-v(xdut.xcore.mid)\n" in text
+    assert "foreach stress_expr v(xdut.xcore.mid)-v(rf)\n" in text
+    assert "foreach stress_expr @q.xdut.xcore.xq1.qnpn13g2[ic]/4*1000\n" in text
+    assert "abs(v(rf)-v(vdd)) abs(v(rf)-v(out))" in text
+    assert "stress_headroom" not in text
+
+
+def test_headroom_takes_the_smallest_vce_of_one_block_only():
+    _, body = probes.probe_lines(devices(), headroom_block="xcore")
+    text = "\n".join(body)
+    headroom = text[text.index("stress_headroom") - 200:]
+    assert "foreach stress_expr v(vdd)-v(xdut.xcore.mid)" in headroom
+    assert "vecmin($stress_expr + 99*(time lt $stress_from) + 99*(time gt $stress_to))" in headroom
+    assert "if stress_now < $stress_headroom" in headroom
+    assert "if stress_now > $stress_vce" in text
+
+
+def test_headroom_block_without_npn_fails():
+    with pytest.raises(probes.NetlistError, match="no npn13G2 below the headroom block xm2"):
+        probes.probe_lines(devices(), headroom_block="xm2")
+
+
+def test_long_lists_split_into_short_lines():
+    many = [(f"xdut.xq{index}", "npn13g2", [f"c{index}", "b", "0", "0"], {}) for index in range(30)]
+    _, body = probes.probe_lines(many)
+    loops = [line for line in body if line.startswith("foreach")]
+    assert max(len(line.split()) - 2 for line in loops) == probes.CHUNK
+    assert sum(line.count("-0") for line in loops if "[ic]" not in line and "abs" not in line) >= 30
+
+
+def test_committed_probes_match_the_cells(tmp_path):
+    print("probes: regenerating the lo_drive stress probes from cells/")
+    subprocess.run(["make", "-s", "probes", f"PYTHON={sys.executable}", f"PROBES={tmp_path / 'stress.spi'}"],
+                   cwd=ROOT, check=True)
+    for name in ("stress.spi", "stress.save.spi"):
+        assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), \
+            f"benches/{name} is out of date: run make probes"
 
 
 def test_wrong_net_count_fails():
