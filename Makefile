@@ -4,8 +4,11 @@ CONFIG ?= signoff/ilomix.toml
 BENCH ?= mixer_2g0
 CORNER ?= tt
 PYTHON ?= python3
+# A Python with the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+BLOCKS = quad
 
-.PHONY: mixer bench test signoff probes clean
+.PHONY: mixer bench test signoff probes clean layout extracted
 
 # Run the whole mixer at typical
 mixer:
@@ -31,3 +34,17 @@ probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 \
 		--out benches/stress.spi cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice
+
+# Draw the quad and the LO chain
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
+
+# Extract each drawn block with Magic and merge its fingers
+extracted: layout
+	for block in $(BLOCKS); do \
+		signoff extract -D merged= --to build/extracted/magic signoff/$$block.toml $$block && \
+		$(PYTHON) -m layout.merge_fingers build/extracted/magic/$$block.spice build/extracted/$$block.spice \
+		|| exit 1; \
+	done

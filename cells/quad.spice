@@ -10,29 +10,17 @@
 XM1 RFP G1 SUMP VSS sg13_hv_nmos w=300u l=0.45u ng=30    ; 8 ohm at the tt on level
 XC1 G1 LOP cap_cmim w=24.44u l=24.44u           ; 0.9 pF, bottom plate on the chain
 XR1 G1 VGP VSS rppd w=0.5u l=12.96u             ; 6.8 kohm, 9 ns settling
-Xwire_g1 G1 VSS cparasitic c=15f
 
 XM2 RFN G2 SUMN VSS sg13_hv_nmos w=300u l=0.45u ng=30
 XC2 G2 LOP cap_cmim w=24.44u l=24.44u
 XR2 G2 VGP VSS rppd w=0.5u l=12.96u
-Xwire_g2 G2 VSS cparasitic c=15f
 
 XM3 RFP G3 SUMN VSS sg13_hv_nmos w=300u l=0.45u ng=30
 XC3 G3 LON cap_cmim w=24.44u l=24.44u
 XR3 G3 VGN VSS rppd w=0.5u l=12.96u
-Xwire_g3 G3 VSS cparasitic c=15f
 
 XM4 RFN G4 SUMP VSS sg13_hv_nmos w=300u l=0.45u ng=30
 XC4 G4 LON cap_cmim w=24.44u l=24.44u
 XR4 G4 VGN VSS rppd w=0.5u l=12.96u
-Xwire_g4 G4 VSS cparasitic c=15f
-
-* wiring
-Xwire_rfp RFP VSS cparasitic c=40f
-Xwire_rfn RFN VSS cparasitic c=40f
-Xwire_sump SUMP VSS cparasitic c=40f
-Xwire_sumn SUMN VSS cparasitic c=40f
-Xwire_vgp VGP VSS cparasitic c=20f
-Xwire_vgn VGN VSS cparasitic c=20f
 
 .ends quad
