@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 # A Python with the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-BLOCKS = quad
+BLOCKS = quad lo_chain
 
 .PHONY: mixer bench test signoff probes clean layout extracted
 
