@@ -4,11 +4,11 @@ CONFIG ?= signoff/ilomix.toml
 BENCH ?= mixer_2g0
 CORNER ?= tt
 PYTHON ?= python3
-# A Python with the klayout module
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# Run a layout script in a Python with the klayout module, or else in KLayout itself
+LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
 BLOCKS = quad lo_chain
 
-.PHONY: mixer bench test signoff probes clean layout extracted
+.PHONY: mixer bench test signoff probes clean layout extracted pictures
 
 # Run the whole mixer at typical
 mixer:
@@ -39,7 +39,7 @@ probes:
 layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
-	$(LAYOUT_PYTHON) layout/$*.py $@
+	$(LAYOUT_RUN) layout/$*.py
 
 # Extract each drawn block with Magic and merge its fingers
 extracted: layout
@@ -48,3 +48,7 @@ extracted: layout
 		$(PYTHON) -m layout.merge_fingers build/extracted/magic/$$block.spice build/extracted/$$block.spice \
 		|| exit 1; \
 	done
+
+# Draw the pictures in doc/ from the GDS
+pictures: layout
+	$(LAYOUT_RUN) layout/snapshot.py

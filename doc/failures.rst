@@ -151,3 +151,13 @@ left up to 0.97 mA per switch over mismatch. The chain span target is 2.96 V,
 so the rail regulator keeps loop gain at a 3.0 V supply. The TIA benches
 start from node sets. Its OIP3 at slow_cold is 23.9 dBm, below the plan's
 +25 dBm worst-corner budget, because the followers drop to 2.9 mA at cold.
+
+Quad via arrays at the minimum pitch
+------------------------------------
+
+The first drawing of the quad had 5,296 DRC errors of rule V2.b1. Each
+switch segment ties its collectors to the RF and summing rails through a
+Via2 array of more than three rows and columns, and the kit needs 0.29 um
+between vias in such an array in one direction, not the 0.22 um of a short
+row. Fixed in the layout script, which widens the row pitch of every array
+larger than 3 x 3 to 0.29 um. The next run had no DRC error.
