@@ -20,8 +20,9 @@ of thick-oxide devices running on a regulated 3.05 V span.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/ilomix.toml` of the benches named in the table.
+Every figure below comes from the schematic, before the quad and the LO chain
+were drawn, from one `signoff run signoff/ilomix.toml` of the benches named in
+the table.
 Figures at fast_hot are missing where the whole-mixer operating point did not
 converge there; `signoff/pending` lists those rows.
 
@@ -47,6 +48,30 @@ the bench holds the switches in one state and adds the folding factor pi^2/4
 (3.9 dB) of ideal square-wave commutation. It does not see the higher TIA
 noise gain during the overlap of the two LO phases, which can add about 1 dB.
 Mixer IIP3 comes from the Verilog-A model, which is not built yet.
+
+## Drawn blocks
+
+The switching quad and the LO chain are drawn, each by one klayout.db script
+in `layout/` with its sizes in a table at the top. `make layout` writes their
+GDS to `build/gds/`, and `make extracted` extracts them with Magic
+(capacitance only) and merges the parallel fingers back into one device a
+switch or stage, which is the netlist every other bench simulates. Each has
+a configuration of its own that runs DRC, LVS and one row on the block alone.
+The figures below come from the extracted layouts, in `signoff run` of each
+block's configuration.
+
+| Block | Size | Area | Figure at tt, extracted | Configuration |
+|---|---|---|---|---|
+| quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
+| lo_chain | 163.4 x 134.9 um | 22,051 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
+
+The quad's four switches are split into two segments each, placed
+mirror-symmetric in one row so that every switch, and so each phase pair,
+is centred on the middle of the row. The RF and summing rails and the four
+gate tracks run the full width of the row, so each net of a pair has the
+same length. The LO chain is drawn once for LOP and mirrored below the axis
+for LON, with VSSL and the substrate tap shared on the axis. `make pictures`
+draws `doc/quad.png` and `doc/lo_chain.png`.
 
 ## Ports
 
