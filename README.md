@@ -73,6 +73,11 @@ same length. The LO chain is drawn once for LOP and mirrored below the axis
 for LON, with VSSL and the substrate tap shared on the axis. `make pictures`
 draws `doc/quad.png` and `doc/lo_chain.png`.
 
+With both blocks put back from their extracted netlists and the other blocks
+as schematics, `signoff sim signoff/ilomix.toml mixer_2g0 --corner tt` gave a
+conversion gain of 7.7 dB, a supply power of 243 mW and a worst LOP edge of
+131 ps at 1.98 GHz, in about 6 minutes of one core.
+
 ## Ports
 
 | Port | Direction | Description |
