@@ -136,8 +136,14 @@ for stage in stages:
             via_column(xs, N_ROW, MIDDLE)
             via_column(xs, P_ROW, P_ROW + P_FINGER_W)
             rect("Metal2", xs - STRIP_W / 2, N_ROW, xs + STRIP_W / 2, P_ROW + P_FINGER_W)
-    out_right = stages[k]["gap"] + (RISER_GATE if k < len(stages) and k + 1 not in COUPLING
-                                    else RISER_IN) + 0.5 if k < len(stages) else right_edge
+
+    # Run the output bar to where the next stage takes it
+    if k == len(stages):
+        out_right = right_edge
+    elif k + 1 in COUPLING:
+        out_right = stages[k]["gap"] + RISER_IN + 0.5
+    else:
+        out_right = stages[k]["gap"] + RISER_GATE + 0.5
     rect("Metal2", strips[1] - STRIP_W / 2, OUT_BAR[0], out_right, OUT_BAR[1])
 
     # Join the N and P gates through one strap in the middle

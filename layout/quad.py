@@ -28,7 +28,7 @@ SWITCHES = {              # top strap net, bottom strap net, gate
     "M4": ("RFN", "SUMP", "G4"),
 }
 CAPS = [("G1", "LOP", "VGP"), ("G2", "LOP", "VGP"), ("G3", "LON", "VGN"), ("G4", "LON", "VGN")]
-TRACK_ORDER = ["G2", "G4", "G3", "G1"]     # bottom to top, each phase 5 tracks deep in sum
+TRACK_ORDER = ["G2", "G4", "G3", "G1"]     # bottom to top, equal drop lengths a phase
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
@@ -94,7 +94,6 @@ def stack(bottom, top_layer, x, y, columns=2, rows=2, top_columns=2, top_rows=2)
     cell = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns,
                  vn_rows=rows, vt1_columns=top_columns, vt1_rows=top_rows)
     place(cell, x, y)
-    return cell.dbbox()
 
 
 def label(metal, net, x1, y1, x2, y2):
@@ -119,13 +118,13 @@ strip_x = [gates[0] - pitch / 2 + k * pitch for k in range(segment_ng + 1)]
 collector_h = 2 * RAIL_W + RAIL_GAP + 0.6
 top_collector = (height + 1.2, height + 1.2 + collector_h)
 bottom_collector = (-1.2 - collector_h, -1.2)
-rails = {}
 span = len(ROW) * seg_w + (len(ROW) + 1) * SEGMENT_GAP
-rails_top = {"RFN": top_collector[0] + 0.3, "RFP": top_collector[0] + 0.3 + RAIL_W + RAIL_GAP}
-rails_bottom = {"SUMP": bottom_collector[1] - 0.3 - RAIL_W,
-                "SUMN": bottom_collector[1] - 0.3 - 2 * RAIL_W - RAIL_GAP}
-rails.update(rails_top)
-rails.update(rails_bottom)
+rails = {
+    "RFN": top_collector[0] + 0.3,
+    "RFP": top_collector[0] + 0.3 + RAIL_W + RAIL_GAP,
+    "SUMP": bottom_collector[1] - 0.3 - RAIL_W,
+    "SUMN": bottom_collector[1] - 0.3 - 2 * RAIL_W - RAIL_GAP,
+}
 track_y = {net: top_collector[1] + 2.0 + k * TRACK_PITCH for k, net in enumerate(TRACK_ORDER)}
 risers = []
 taps = []
