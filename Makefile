@@ -5,8 +5,11 @@ BENCH ?= mixer_2g0
 CORNER ?= tt
 PYTHON ?= python3
 PROBES ?= benches/stress.spi
+# Run a layout script in a Python with the klayout module, or else in KLayout itself
+LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
+BLOCKS = quad lo_chain
 
-.PHONY: mixer bench test signoff probes im3 clean
+.PHONY: mixer bench test signoff probes im3 clean layout extracted pictures
 
 # Run the whole mixer at typical
 mixer:
@@ -38,3 +41,21 @@ probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
 		--out $(PROBES) cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice
+
+# Draw the quad and the LO chain
+layout: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	$(LAYOUT_RUN) layout/$*.py
+
+# Extract each drawn block with Magic and merge its fingers
+extracted: layout
+	for block in $(BLOCKS); do \
+		signoff extract -D merged= --to build/extracted/magic signoff/$$block.toml $$block && \
+		$(PYTHON) -m layout.merge_fingers build/extracted/magic/$$block.spice build/extracted/$$block.spice \
+		|| exit 1; \
+	done
+
+# Draw the pictures in doc/ from the GDS
+pictures: layout
+	$(LAYOUT_RUN) layout/snapshot.py
