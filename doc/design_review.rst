@@ -4,7 +4,9 @@ Design review
 The plan of ilomix was read by reviewers who had no part in it, working
 concrete cases by hand from the requirements and the plan alone. Each fault
 they could show is listed here with the test or run that now covers it. A
-second reading of the plan added DR-10 and DR-11. No limit of the
+second reading of the plan added DR-10 and DR-11, and a reading of the
+revised plan and of whole-mixer two-tone runs of the first cut added DR-12
+to DR-16. No limit of the
 specification was eased for any of them.
 
 Every figure named in the last column is printed by the bench given there,
@@ -133,6 +135,62 @@ slow_cold, fast_hot) unless the row says otherwise.
        VBE plus a PTAT drop above ground, or at VDD where the supply is
        lower, so the two share VDD - VCM.
      - Row npn_breakdown with the maximum input applied.
+   * - DR-12
+     - The TIA's inputs and outputs both sit at VCM and its collectors one
+       follower VBE above the output, so pair and cascode share two VBE. An
+       offset of 0.3 V that reverse-biases the pair leaves the cascode 0.45 V
+       at fast_hot, and the maximum input then drives it to 0.17 V with its
+       base-collector junction forward-biased.
+     - Blocks the design (saturation at the maximum input)
+     - The cascode base is driven about one VBE above VCM from a
+       low-impedance source, and any offset is kept small and falling with
+       temperature.
+     - Row dr12_tia_vce_min: lo_drive prints the smallest VCE of any TIA
+       npn13G2 over the record at the maximum input (tia_vce_min_v), at
+       least 0.3 V at every corner. The same figure over 8 mismatch samples
+       on a short TIA bench.
+   * - DR-13
+     - The power budget undercounted the bias block and the LO amplifier,
+       and the chain's switched capacitance at fanout 1.35 with 300 um
+       switches draws about 51 mA at 1.98 GHz, 317 mW in all.
+     - Fails supply_power
+     - The chain is budgeted at 42 mA from its switched capacitance and the
+       total at 86 mA (283 mW).
+     - Row supply_power at tt (mixer_2g0). lo_path prints the chain current
+       at 1.98 GHz.
+   * - DR-14
+     - At 3.0 V and -40 C the follower-cascode base must sit at 2.83 to
+       2.93 V, yet below about 3.24 V at 3.6 V and 90 C, so a follower
+       buffer with 0.2 V of dropout brings back the clipping. VG0 is 2.88 V
+       there, 0.12 V below VDD.
+     - Loses margin, blocks if the base is driven by a follower
+     - The follower-cascode base is driven rail to rail by a PMOS
+       common-source output, and the VG0 source reaches the rail.
+     - tia_overload and lo_drive at slow_cold print the followers' smallest
+       VCE. lo_path prints the VG0 headroom below VDD.
+   * - DR-15
+     - At tt the worse IM3 product grows 27 dB for 3 dB of input between
+       -16 and -13 dBm a tone, because the TIA output stage starts to limit
+       at the stated maximum input. The whole mixer's IIP3 is then set by
+       clipping, not by the TIA's cubic term.
+     - Fails iip3_2g0 once the model is held to the transistors
+     - The output stage no longer cuts off at the maximum input, and the
+       gain is lowered toward +5 dB.
+     - Row max_input_compression: lo_drive prints how far the gain at the
+       maximum input lies below the small-signal gain (at most 0.2 dB).
+       ``make im3`` runs the whole mixer with two tones at tt and slow_cold,
+       at -21 and -18 dBm a tone, and prints the IIP3 and the IM3 slope.
+   * - DR-16
+     - With one tone only, the IF phase still drifts after 100 ns of
+       settling, which puts skirts at -56 dBc (slow_cold) and -63 dBc (tt)
+       in the bins 5 MHz from the tone. Any IM3 product below them is the
+       floor.
+     - Gives a wrong IIP3 from any whole-mixer two-tone record
+     - Two-tone runs settle for 150 ns, and an IM3 product counts only where
+       it stands at least 10 dB above a one-tone run's level in the same
+       bin.
+     - ``make im3`` runs the one-tone floor beside every two-tone run and
+       prints each product's clearance above it.
 
 Minor notes from the same reading. The held-state noise estimate does not
 see the higher TIA noise gain during overlap (about 1 dB). The TIA followers
