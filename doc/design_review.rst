@@ -6,8 +6,7 @@ concrete cases by hand from the requirements and the plan alone. Each fault
 they could show is listed here with the test or run that now covers it. A
 second reading of the plan added DR-10 and DR-11, and a reading of the
 revised plan and of whole-mixer two-tone runs of the first cut added DR-12
-to DR-16. No limit of the
-specification was eased for any of them.
+to DR-16. No limit of the specification was eased for any of them.
 
 Every figure named in the last column is printed by the bench given there,
 on the schematic, at the corners that ``signoff/ilomix.toml`` runs (tt,
