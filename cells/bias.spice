@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK SERVO SHUNT
+.subckt bias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK SERVO SHUNT CASCO FCASCO
 
 * PTAT core
 XMP1 PG PG VDD VDD sg13_hv_pmos w=20u l=2u ; unit source of 20 uA, long for output resistance
@@ -21,19 +21,22 @@ XR1 EA VSS VSS rppd w=2u l=21u ; 2.75 kohm sets 20 uA at 27 C
 * start-up
 XMS4 SD SD VDD VDD sg13_hv_pmos w=0.5u l=1u ; drops a VT so the weak device below keeps |VGS| under 3.3 V
 XMS3 SU VSS SD VDD sg13_hv_pmos w=0.5u l=10u ; a few uA of pull-up
-XMS2 SU VSINK VSS VSS sg13_hv_nmos w=1u l=1u ; sinks the pull-up only once the mirrored current is near its value
+XMS5 SN PG VDD VDD sg13_hv_pmos w=2u l=2u ; a tenth of the core current, none while the core is off
+XMS6 SN SN VSS VSS sg13_hv_nmos w=1u l=1u
+XMS2 SU SN VSS VSS sg13_hv_nmos w=4u l=1u ; releases only on the core's own mirrored current
 XMS1 PG SU VSS VSS sg13_hv_nmos w=2u l=1u ; pulls the PMOS gates down until the core runs
 
 * unit current sinks, flat over temperature
-XMVI VD GCM VR VSS sg13_hv_nmos w=3u l=1u ; the VCM replica's density, so VR sits on the 1.26 V reference
-XRV VR VSS VSS rppd w=1u l=240u ; 20 uA from the reference
-XMPV VD VD VDD VDD sg13_hv_pmos w=20u l=2u
-XMPN VSINK VD VDD VDD sg13_hv_pmos w=20u l=2u
-XMNN VSINK VSINK VSS VSS sg13_hv_nmos w=2u l=1u ; 10 uA per um, the density of every sink
+XMVI VD GCM VR VSS sg13_hv_nmos w=30u l=1u ; the VCM replica's density, so VR sits on the 1.26 V reference
+XRV VR VSS VSS rppd w=2u l=48u ; 200 uA from the reference
+XMPV VD VD VDD VDD sg13_hv_pmos w=200u l=2u ng=10
+XMPN VSINK VD VDD VDD sg13_hv_pmos w=200u l=2u ng=10
+XMNN VSINK VSINK VSS VSS sg13_hv_nmos w=20u l=1u ; 10 uA per um in one 20 um finger, as every sink finger
 Xdec_sink VSINK VSS cap_cmim w=40u l=40u
+Xdec_vd VD VDD cap_cmim w=40u l=40u
 
 * tail reference
-XMPT VTAIL PG VDD VDD sg13_hv_pmos w=80u l=2u ng=4 ; 80 uA
+XMPT VTAIL VD VDD VDD sg13_hv_pmos w=80u l=2u ng=4 ; 80 uA from the flat reference, so the tail holds 16 mA at cold
 XMNT VTAIL VTAIL VSS VSS sg13_hv_nmos w=20u l=1u ; one tail finger at the tail's 4 uA/um
 Xdec_tail VTAIL VSS cap_cmim w=40u l=40u
 
@@ -46,9 +49,25 @@ XMCF VDD GCM VCM VSS sg13_hv_nmos w=50u l=1u ng=2 ; sources the base currents th
 XMCS VCM VSINK VSS VSS sg13_hv_nmos w=50u l=1u ng=2 ; 0.5 mA, sinks the replica switch and Rf offsets
 Xdec_cm VCM VSS cap_cmim w=160u l=160u ; 38 pF against LO feedthrough at the centre tap
 
-* pair cascode base, one VBE above VCM
-XMPA VCASC PG VDD VDD sg13_hv_pmos w=160u l=2u ng=8 ; 0.16 mA, also carries the cascode base currents
-XQA VCASC VCASC VCM VSS npn13G2 Nx=1 selft=1e-6 ; follows VCM up, so a VCM pushed up by Rf cannot saturate the pair
+* pair cascode base reference, one VBE and 0.1 V above VCM
+* The cascode emitter sits near VCM, so the pair keeps a VBE of VCE and the
+* cascode the rest. A higher base keeps an idle cascode's emitter up at the
+* overload, where its collector rises to the clamp.
+XMPA CR VD VDD VDD sg13_hv_pmos w=80u l=2u ng=4 ; 80 uA
+XRA CR CR2 VSS rppd w=2u l=9.3u ; 1.25 kohm, 0.1 V
+XQA CR2 CR2 VCM VSS npn13G2 Nx=8 selft=1e-6 ; 10 uA per NX against the cascodes' 400
+
+* pair cascode base buffer
+* A PMOS output sources whatever a saturated cascode draws through its base, so
+* the line cannot be dragged down. The loop is broken at CASCO for bias_loop.
+XMAT AT VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
+XMAA AO CR AT VSS sg13_hv_nmos w=10u l=1u
+XMAB AM VCASC AT VSS sg13_hv_nmos w=10u l=1u
+XMAC AM AM VDD VDD sg13_hv_pmos w=10u l=1u
+XMAD AO AM VDD VDD sg13_hv_pmos w=10u l=1u
+XMAO CASCO AO VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4 ; sources several mA at the overload
+XMAS CASCO VSINK VSS VSS sg13_hv_nmos w=20u l=1u ; 0.2 mA standing load
+XCA CASCO AO cap_cmim w=52u l=52u ; 4 pF Miller capacitor against the 10 pF line
 Xdec_casc VCASC VSS cap_cmim w=80u l=80u
 
 * replica cascode base, one VBE above the reference
@@ -57,12 +76,26 @@ XQB1 RCB RCB RB1 VSS npn13G2 Nx=1 selft=1e-6
 XRB RB1 RB2 VSS rppd w=1u l=105u ; 0.55 V of PTAT over two VBE
 XQB2 RB2 RB2 VSS VSS npn13G2 Nx=1 selft=1e-6
 
-* follower cascode base
-XMPF VFCASC PG VDD VDD sg13_hv_pmos w=40u l=2u ng=2 ; 40 uA, drops out to VDD at low supply
-XRF VFCASC FC1 VSS rppd w=1u l=98u ; 1 V of PTAT at 90 C
-XQF1 FC1 FC1 FC2 VSS npn13G2 Nx=1 selft=1e-6 ; three VBE plus PTAT give about 1 V of follower VCE
-XQF2 FC2 FC2 FC3 VSS npn13G2 Nx=1 selft=1e-6
-XQF3 FC3 FC3 VSS VSS npn13G2 Nx=1 selft=1e-6
+* follower cascode base reference, VCM plus two VBE plus 0.1 V
+* Two VBE make it fall with temperature, so the follower and its cascode
+* share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and -40 C.
+XMPF FREF VD VDD VDD sg13_hv_pmos w=20u l=2u ; 20 uA, drops out to VDD at low supply
+XRF FREF FC1 VSS rppd w=1u l=19u ; 5 kohm
+XQF1 FC1 FC1 FC2 VSS npn13G2 Nx=1 selft=1e-6
+XQF2 FC2 FC2 VCM VSS npn13G2 Nx=1 selft=1e-6
+
+* follower cascode base buffer
+* The divider gives a gain of 1.07, so the output reaches the rail once the
+* reference drops out at 3.0 V and cold. The loop is broken at FCASCO.
+XMFT FT VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
+XMFA FO FREF FT VSS sg13_hv_nmos w=10u l=1u
+XMFB FM FFB FT VSS sg13_hv_nmos w=10u l=1u
+XMFC FM FM VDD VDD sg13_hv_pmos w=10u l=1u
+XMFD FO FM VDD VDD sg13_hv_pmos w=10u l=1u
+XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD at cold
+XRFA VFCASC FFB VSS rppd w=1u l=7.5u ; 2.02 kohm
+XRFB FFB VSS VSS rppd w=1u l=110u ; 28.6 kohm
+XCF FCASCO FO cap_cmim w=52u l=52u ; 4 pF Miller capacitor
 Xdec_fcasc VFCASC VSS cap_cmim w=80u l=80u
 
 * replica half TIA at one twentieth
@@ -70,10 +103,10 @@ XQRP RX CMX RE VSS npn13G2 Nx=3 selft=1e-6 ; the pair's 0.13 mA per NX, 0.3 mW
 XQRC RC RCB RX VSS npn13G2 Nx=1 selft=1e-6 ; biased from the reference, so a VCM pushed up by Rf cannot saturate it
 XMRT RE VTAIL VSS VSS sg13_hv_nmos w=100u l=1u ng=5 ; a fortieth of the tail, one side at a twentieth
 XRR VDD RC VSS rppd w=1u l=82u ; twenty collector loads
-XMRB RC VBLEED VDD VDD sg13_hv_pmos w=60u l=1u ng=2 ; two bleeder fingers
+XMRB RC VBLEED VDD VDD sg13_hv_pmos w=120u l=1u ng=4 ; four bleeder fingers
 XQRF RF RC RO VSS npn13G2 Nx=1 selft=1e-6
 XQRG VDD VFCASC RF VSS npn13G2 Nx=1 selft=1e-6
-XMRS RO VSINK VSS VSS sg13_hv_nmos w=20u l=1u ; one follower sink unit
+XMRS RO VSINK VSS VSS sg13_hv_nmos w=37u l=1u ; a twentieth of a follower sink
 
 * bleeder servo
 XMSA SA RO ST VSS sg13_hv_nmos w=10u l=1u
@@ -119,6 +152,8 @@ Xwire_tail VTAIL VSS cparasitic c=40f
 Xwire_sink VSINK VSS cparasitic c=40f
 Xwire_casc VCASC VSS cparasitic c=40f
 Xwire_fcasc VFCASC VSS cparasitic c=40f
+Xwire_casco CASCO VSS cparasitic c=10f
+Xwire_fcasco FCASCO VSS cparasitic c=10f
 Xwire_bleed VBLEED VSS cparasitic c=40f
 Xwire_vssl VSSL VSS cparasitic c=100f ; 500 um rail to the LO chain
 .ends bias

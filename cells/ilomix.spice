@@ -15,5 +15,5 @@ Xlimiter LOA LIMP LIMN VDD VSS limiter
 Xchain LIMP LIMN LOP LON VDD VSSL VSS lo_chain
 
 * bias, with its loop-break pins joined
-Xbias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK VBLEED VSSL bias
+Xbias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK VBLEED VSSL VCASC VFCASC bias
 .ends ilomix

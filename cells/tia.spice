@@ -32,14 +32,23 @@ XRCP VDD CP VSS rppd w=4u l=16u ; about 650 ohm, carries the quarter that is not
 XRCN VDD CN VSS rppd w=4u l=16u
 
 * bleeding sources
-XMBP CP VBLEED VDD VDD sg13_hv_pmos w=1200u l=1u ng=40 ; 6 mA with 0.8 V of VSD at slow_cold
-XMBN CN VBLEED VDD VDD sg13_hv_pmos w=1200u l=1u ng=40
+XMBP CP VBLEED VDD VDD sg13_hv_pmos w=2400u l=1u ng=80 ; 6 mA, stays saturated with 0.45 V of VSD on the signal peaks at slow_cold
+XMBN CN VBLEED VDD VDD sg13_hv_pmos w=2400u l=1u ng=80
 
 * collector compensation
 XCC CP CN cap_cmim w=20u l=20u ; 0.6 pF across the collectors
 
+* collector clamp
+* Above the maximum input the followers cut off and the pair steers the whole
+* tail to one side. The NMOS diodes then carry the idle side's load current
+* across, so the collector common mode holds and no cascode or follower passes
+* 1.6 V. Their body effect keeps them off at the maximum input, and L = 1 um
+* keeps the leakage low enough for the intercept.
+XMKP CN CN CP VSS sg13_hv_nmos w=300u l=1u ng=10
+XMKN CP CP CN VSS sg13_hv_nmos w=300u l=1u ng=10
+
 * output followers
-XQ4P1 FP CP IFP VSS npn13G2 Nx=10 ; 20 NX, 0.2 mA per NX, 7 mA peaks stay in range
+XQ4P1 FP CP IFP VSS npn13G2 Nx=10 ; 20 NX, 0.3 mA per NX, 11 mA peaks stay in range
 XQ4P2 FP CP IFP VSS npn13G2 Nx=10
 XQ4N1 FN CN IFN VSS npn13G2 Nx=10
 XQ4N2 FN CN IFN VSS npn13G2 Nx=10
@@ -50,15 +59,26 @@ XQ5P2 VDD VFCASC FP VSS npn13G2 Nx=10
 XQ5N1 VDD VFCASC FN VSS npn13G2 Nx=10
 XQ5N2 VDD VFCASC FN VSS npn13G2 Nx=10
 
+* follower keep-alive and clamp
+* When an overload cuts a follower off, the resistor keeps its cascode on and
+* the two diodes hold its VCE near 1.3 V at 90 C, so it stays below 1.6 V at
+* 3.6 V. Below the absolute maximum input the diodes pass no signal current.
+XRKP FP IFP VSS rppd w=1u l=19u ; 5 kohm, 0.2 mA
+XRKN FN IFN VSS rppd w=1u l=19u
+XDKP1 FP FP DKP VSS npn13G2 Nx=4 selft=1e-6 ; idle below the absolute maximum input
+XDKP2 DKP DKP IFP VSS npn13G2 Nx=4 selft=1e-6
+XDKN1 FN FN DKN VSS npn13G2 Nx=4 selft=1e-6
+XDKN2 DKN DKN IFN VSS npn13G2 Nx=4 selft=1e-6
+
 * follower sinks
-XMFP IFP VSINK VSS VSS sg13_hv_nmos w=400u l=1u ng=20 ; 4 mA, 20 units of the bias block's sink
-XMFN IFN VSINK VSS VSS sg13_hv_nmos w=400u l=1u ng=20
+XMFP IFP VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37 ; 7.5 mA in 37 fingers of the bias reference, 6.4 mA at cold, 3.6 mA more than the 4.5 mA peak demand
+XMFN IFN VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37
 
 * feedback
-XRFP SUMP FBP VSS rppd w=8u l=6u ; near 200 ohm
-XRFN SUMN FBN VSS rppd w=8u l=6u
-XCFP SUMP FBP cap_cmim w=30u l=30u ; 1.35 pF, feedback pole near 600 MHz
-XCFN SUMN FBN cap_cmim w=30u l=30u
+XRFP SUMP FBP VSS rppd w=8u l=4.3u ; near 150 ohm for +5 dB of conversion gain
+XRFN SUMN FBN VSS rppd w=8u l=4.3u
+XCFP SUMP FBP cap_cmim w=35u l=35u ; 1.84 pF, feedback pole near 580 MHz
+XCFN SUMN FBN cap_cmim w=35u l=35u
 
 * summing node shunts
 XCVP SUMP VSS cap_cmim w=80u l=80u ; 9.6 pF, shorts up-converted RF with the switch resistance

@@ -39,3 +39,22 @@ def phase_margin(frequency, return_ratio):
     unity = float(np.exp(x0 + fraction * (x1 - x0)))
     crossing_phase = phase[before] + fraction * (phase[after] - phase[before])
     return 180.0 + float(crossing_phase), unity
+
+
+def assess(frequency, return_ratio):
+    """Margin and unity-gain frequency of a loop that crosses one, or the largest |lg| of one that stays below."""
+    if len(frequency) < 2:
+        raise MeasureError("loop sweep has fewer than two points")
+    magnitude = np.abs(return_ratio)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("loop sweep holds a value that is not finite")
+    largest = float(magnitude.max())
+    if largest < 1.0:
+        return {"crosses": False, "largest_gain": largest}
+
+    # A loop that only rises above one past its lowest frequency is not a plain negative-feedback loop
+    if magnitude[0] <= 1.0:
+        raise MeasureError(
+            f"|lg| is {magnitude[0]:.4g} at the lowest frequency but reaches {largest:.4g} later")
+    margin, unity = phase_margin(frequency, return_ratio)
+    return {"crosses": True, "margin": margin, "unity": unity, "largest_gain": largest}

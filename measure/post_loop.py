@@ -15,22 +15,31 @@ def arguments(argv):
 
 def main(argv=None):
     args = arguments(argv)
-    margins = {}
-    unity = {}
+    loops = {}
     for name in args.files:
         key = stem(name)
-        if key in margins:
+        if key in loops:
             raise MeasureError(f"two sweeps share the name {key}")
         path = run_path(name)
         progress(SCRIPT, f"reading {path}")
         wave = wavefile.read(path)
-        margins[key], unity[key] = loop.phase_margin(wave.axis("frequency"), wave.complex("lg"))
-        progress(SCRIPT, f"{key}: {margins[key]:.2f} deg at {unity[key] / 1e9:.4g} GHz")
+        loops[key] = loop.assess(wave.axis("frequency"), wave.complex("lg"))
+        if loops[key]["crosses"]:
+            progress(SCRIPT, f"{key}: {loops[key]['margin']:.2f} deg at {loops[key]['unity'] / 1e9:.4g} GHz")
+        else:
+            progress(SCRIPT, f"{key}: never reaches a gain of one, largest {loops[key]['largest_gain']:.4g}")
 
-    figures = [("phase_margin_deg", min(margins.values()))]
-    for key in margins:
-        figures.append((f"phase_margin_{key}_deg", margins[key]))
-        figures.append((f"unity_gain_{key}_ghz", unity[key] / 1e9))
+    # Judge the margin over the loops that cross; a loop below one has no margin to judge
+    margins = [result["margin"] for result in loops.values() if result["crosses"]]
+    if not margins:
+        raise MeasureError(f"none of the loops {', '.join(loops)} reaches a gain of one")
+    figures = [("phase_margin_deg", min(margins))]
+    for key, result in loops.items():
+        if result["crosses"]:
+            figures.append((f"phase_margin_{key}_deg", result["margin"]))
+            figures.append((f"unity_gain_{key}_ghz", result["unity"] / 1e9))
+        else:
+            figures.append((f"largest_gain_{key}", result["largest_gain"]))
     print_figures(figures)
 
 

@@ -1,7 +1,7 @@
 """Bias start-up settling"""
 import argparse
 
-from measure import main_guard, print_figures, progress, run_path
+from measure import MeasureError, main_guard, print_figures, progress, run_path, stem
 from measure import settle, wavefile
 
 SCRIPT = "post_settle"
@@ -9,20 +9,31 @@ SCRIPT = "post_settle"
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog=f"python3 -m measure.{SCRIPT}")
-    parser.add_argument("file", help="transient with time, vdd and ib_ columns")
+    parser.add_argument("files", nargs="+", help="transients with time, vdd and ib_ columns, one for each supply ramp")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     args = arguments(argv)
-    path = run_path(args.file)
-    progress(SCRIPT, f"reading {path}")
-    wave = wavefile.read(path)
-    time = wave.axis("time")
-    currents = {name: wave.real(name) for name in wave.names() if name.startswith("ib_")}
-    progress(SCRIPT, f"judging {', '.join(currents) or 'no currents'} against vdd")
-    seconds = settle.settle_time(time, wave.real("vdd"), currents)
-    print_figures([("settle_us", seconds * 1e6)])
+    times = {}
+    for name in args.files:
+        key = stem(name)
+        if key in times:
+            raise MeasureError(f"two transients share the name {key}")
+        path = run_path(name)
+        progress(SCRIPT, f"reading {path}")
+        wave = wavefile.read(path)
+        time = wave.axis("time")
+        currents = {column: wave.real(column) for column in wave.names() if column.startswith("ib_")}
+        progress(SCRIPT, f"judging {', '.join(currents) or 'no currents'} against vdd")
+        times[key] = settle.settle_time(time, wave.real("vdd"), currents)
+        progress(SCRIPT, f"{key}: settled {times[key] * 1e6:.3g} us after the supply reached 90 %")
+
+    # Report the slower ramp
+    figures = [("settle_us", max(times.values()) * 1e6)]
+    if len(times) > 1:
+        figures += [(f"settle_{key}_us", seconds * 1e6) for key, seconds in times.items()]
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -63,3 +63,35 @@ def test_descending_sweep_fails():
     frequency = np.logspace(11, 3, 81)
     with pytest.raises(MeasureError, match="increasing"):
         loop.phase_margin(frequency, two_pole(frequency, 1000, 1e6, 2e9))
+
+
+def test_assess_reports_margin_of_a_crossing_loop():
+    frequency = np.logspace(3, 11, 81)
+    lg = two_pole(frequency, 1000, 1e6, 500e6)
+    result = loop.assess(frequency, lg)
+    expected_margin, expected_unity = two_pole_margin(1000, 1e6, 500e6)
+    assert result["crosses"]
+    assert result["margin"] == pytest.approx(expected_margin, abs=0.5)
+    assert result["unity"] == pytest.approx(expected_unity, rel=0.01)
+
+
+def test_assess_reports_largest_gain_below_one():
+    frequency = np.logspace(1, 10, 91)
+    result = loop.assess(frequency, two_pole(frequency, 0.03, 1e6, 2e9))
+    assert not result["crosses"]
+    assert result["largest_gain"] == pytest.approx(0.03, rel=1e-3)
+
+
+def test_assess_peak_above_one_after_a_low_start_fails():
+    frequency = np.logspace(3, 10, 71)
+    lg = 0.5 * (1 + 1j * frequency / 1e5) / (1 + 1j * frequency / 1e7) ** 2
+    with pytest.raises(MeasureError, match="reaches"):
+        loop.assess(frequency, lg)
+
+
+def test_assess_nan_fails():
+    frequency = np.logspace(3, 10, 71)
+    lg = two_pole(frequency, 1000, 1e6, 2e9)
+    lg[10] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        loop.assess(frequency, lg)

@@ -173,6 +173,50 @@ def test_twotone_in_either_order(tmp_path, tones):
     assert result["fund_dbm"] == pytest.approx(expected_fund, abs=0.05)
 
 
+def scaled_two_tone(stop, scale, quintic):
+    time = uneven_time(stop, 0.2e-9)
+    x = scale * (0.05 * np.cos(2 * np.pi * 20e6 * time) + 0.03 * np.cos(2 * np.pi * 21e6 * time))
+    return {"time": time, "ifd": 4.0 * x - 0.4 * x ** 3 + quintic * x ** 5}
+
+
+def test_twotone_levels_of_a_cubic_agree(tmp_path):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
+    wavefile.write(tmp_path / "large.txt", scaled_two_tone(1.5e-6, 2.0, 0.0))
+    result = figures(run("post_twotone", "small.txt", "large.txt", "--f1", "20e6", "--f2", "21e6",
+                         folder=tmp_path))
+    expected = 10 * math.log10(16 * 16 / 1.2 / 800 / 1e-3)
+    assert result["level_step_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert result["oip3_spread_db"] < 0.1
+    assert result["oip3_small_dbm"] == pytest.approx(result["oip3_large_dbm"], abs=0.1)
+    assert result["oip3_dbm"] == pytest.approx(expected, abs=0.3)
+
+
+@pytest.mark.parametrize("quintic, worse", [(-20.0, "large"), (3.0, "small")])
+def test_twotone_takes_worse_level(tmp_path, quintic, worse):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, quintic))
+    wavefile.write(tmp_path / "large.txt", scaled_two_tone(1.5e-6, 2.0, quintic))
+    result = figures(run("post_twotone", "small.txt", "large.txt", "--f1", "20e6", "--f2", "21e6",
+                         folder=tmp_path))
+    better = "small" if worse == "large" else "large"
+    assert result["oip3_dbm"] == result[f"oip3_{worse}_dbm"]
+    assert result[f"oip3_{worse}_dbm"] < result[f"oip3_{better}_dbm"] - 0.5
+    assert result["oip3_spread_db"] == pytest.approx(
+        result[f"oip3_{better}_dbm"] - result[f"oip3_{worse}_dbm"], abs=1e-3)
+
+
+def test_twotone_levels_in_wrong_order_fail(tmp_path):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
+    wavefile.write(tmp_path / "large.txt", scaled_two_tone(1.5e-6, 2.0, 0.0))
+    failed(run("post_twotone", "large.txt", "small.txt", "--f1", "20e6", "--f2", "21e6", folder=tmp_path),
+           "below the first")
+
+
+def test_twotone_three_records_fail(tmp_path):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
+    failed(run("post_twotone", "small.txt", "small.txt", "small.txt", "--f1", "20e6", "--f2", "21e6",
+               folder=tmp_path), "at most two levels")
+
+
 def test_twotone_truncated_record_fails(tmp_path):
     wavefile.write(tmp_path / "tia.txt", two_tone_columns(0.8e-6))
     failed(run("post_twotone", "tia.txt", "--f1", "20e6", "--f2", "21e6", folder=tmp_path),
@@ -197,6 +241,27 @@ def test_loop_without_crossing_fails(tmp_path):
     failed(run("post_loop", "loop_wide.txt", "slow.txt", folder=tmp_path), "never falls through 1")
 
 
+def low_loop(gain):
+    frequency = np.logspace(1, 10, 91)
+    return {"frequency": frequency, "lg": gain / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e8))}
+
+
+@pytest.mark.parametrize("order", [("loop_narrow.txt", "dropout.txt"), ("dropout.txt", "loop_narrow.txt")])
+def test_loop_in_dropout_prints_largest_gain(tmp_path, order):
+    shutil.copy(CASES / "loop_narrow.txt", tmp_path / "loop_narrow.txt")
+    wavefile.write(tmp_path / "dropout.txt", low_loop(0.03))
+    result = figures(run("post_loop", *order, folder=tmp_path))
+    assert result["phase_margin_deg"] == pytest.approx(38.76, abs=0.5)
+    assert result["largest_gain_dropout"] == pytest.approx(0.03, rel=1e-3)
+    assert "phase_margin_dropout_deg" not in result
+
+
+def test_loops_all_in_dropout_fail(tmp_path):
+    wavefile.write(tmp_path / "dropout.txt", low_loop(0.03))
+    wavefile.write(tmp_path / "weak.txt", low_loop(0.5))
+    failed(run("post_loop", "dropout.txt", "weak.txt", folder=tmp_path), "none of the loops")
+
+
 def test_loop_real_vector_fails(tmp_path):
     frequency = np.logspace(3, 9, 31)
     wavefile.write(tmp_path / "real.txt", {"frequency": frequency, "lg": 1000 / (1 + frequency / 1e6)})
@@ -207,6 +272,27 @@ def test_settle_case(tmp_path):
     shutil.copy(CASES / "settle.txt", tmp_path / "startup.txt")
     result = figures(run("post_settle", "startup.txt", folder=tmp_path))
     assert result["settle_us"] == pytest.approx(1.0 + 2.0 * math.log(20) - 0.9, abs=0.01)
+
+
+def delayed_settle(source, target, delay):
+    wave = wavefile.read(source)
+    time = wave.axis("time")
+    columns = {"time": time, "vdd": wave.real("vdd")}
+    for name in wave.names():
+        if name.startswith("ib_"):
+            columns[name] = np.interp(time - delay, time, wave.real(name), left=0.0)
+    wavefile.write(target, columns)
+
+
+@pytest.mark.parametrize("order", [("fast.txt", "slow.txt"), ("slow.txt", "fast.txt")])
+def test_settle_takes_slower_ramp(tmp_path, order):
+    shutil.copy(CASES / "settle.txt", tmp_path / "fast.txt")
+    delayed_settle(CASES / "settle.txt", tmp_path / "slow.txt", 2e-6)
+    result = figures(run("post_settle", *order, folder=tmp_path))
+    fast = 1.0 + 2.0 * math.log(20) - 0.9
+    assert result["settle_fast_us"] == pytest.approx(fast, abs=0.02)
+    assert result["settle_slow_us"] == pytest.approx(fast + 2.0, abs=0.02)
+    assert result["settle_us"] == result["settle_slow_us"]
 
 
 def test_settle_missing_file_fails(tmp_path):
