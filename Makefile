@@ -26,8 +26,10 @@ signoff:
 clean:
 	rm -rf build
 
-# Regenerate the stress probes of lo_drive
+# Regenerate the stress probes of lo_drive and tia_overload
 probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 \
 		--out benches/stress.spi cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice
+	$(PYTHON) benches/probes.py --top tia_path --instance xpath --nets rfp rfn gateon ifp ifn ifp ifn vdd 0 vcm vssl \
+		--out benches/tia_stress.spi benches/tia_path.spi cells/quad.spice cells/tia.spice cells/bias.spice

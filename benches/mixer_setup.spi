@@ -3,6 +3,7 @@
 
 .include "$ROOT/cells/balun_rf.spice"
 .include "$ROOT/cells/ilomix.spice"
+.include "$ROOT/benches/mixer_nodeset.spi"
 
 * Set levels
 .param vrf = 'sqrt(8*50*1e-3*pow(10, prf/10))'

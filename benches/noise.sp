@@ -7,6 +7,7 @@ ilomix SSB noise figure estimate at 2.0 GHz
 * held-state figure; the higher TIA noise gain during overlap is not seen.
 
 .include "$ROOT/cells/balun_rf.spice"
+.include "$ROOT/benches/bias_nodeset.spi"
 
 Vdd vdd 0 {vdd}
 
@@ -18,7 +19,7 @@ Rrf rfsource rf 50 temp=16.85
 Xbalun rf rfp rfn vcm 0 balun_rf lpri=900n fq=20e6
 Xquad rfp rfn sump sumn 0 0 gateon 0 0 quad
 Xtia sump sumn ifp ifn ifp ifn vdd 0 vtail vcasc vbleed vfcasc vsink tia
-Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl bias
+Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
 
 * Hold the on gates at the steady on level, VG0 plus 0.58 of half the span
 Egateon gateon onlevel vg0 0 1

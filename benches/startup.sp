@@ -1,12 +1,15 @@
-Bias start-up from a supply ramp
-* The supply ramps from 0 V in 1 us and the run starts from all nodes at
-* zero, so the reference must leave its zero-current state by itself. The
-* bias currents are recorded as the voltages that set them: the PTAT resistor,
-* the tail and sink mirrors, the bleeder gate drive, VCM and the chain span.
+Bias start-up from a fast and a slow supply ramp
+* The supply ramps from 0 V in 1 us and then in 100 us, and each run starts
+* from all nodes at zero, so the reference must leave its zero-current state
+* by itself. The bias currents are recorded as the voltages that set them: the
+* PTAT resistor, the tail and sink mirrors, the bleeder gate drive, VCM and
+* the chain span.
 
-Vdd vdd 0 pwl(0 0 1u {vdd})
+.param ramp = 1u
 
-Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl bias
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+
+Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
 Xtia sump sumn ifp ifn ifp ifn vdd 0 vtail vcasc vbleed vfcasc vsink tia
 Xquad vcm vcm sump sumn 0 0 vg0 vg0 0 quad
 Rload ifp ifn 400
@@ -15,6 +18,8 @@ Rchain vdd vssl 87
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Run the fast ramp, 14 us after it
 tran 5n 15u 0 5n uic
 let ib_ref = v(xbias.ea)
 let ib_tail = v(vtail)
@@ -22,6 +27,22 @@ let ib_sink = v(vsink)
 let ib_bleed = v(vdd) - v(vbleed)
 let ib_vcm = v(vcm)
 let ib_rail = v(vdd) - v(vssl)
-wrdata startup.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail
+let ib_casc = v(vcasc)
+let ib_fcasc = v(vfcasc)
+wrdata startup_fast.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
+
+* Run the slow ramp, 30 us after it
+alterparam ramp = 100u
+reset
+tran 50n 130u 0 50n uic
+let ib_ref = v(xbias.ea)
+let ib_tail = v(vtail)
+let ib_sink = v(vsink)
+let ib_bleed = v(vdd) - v(vbleed)
+let ib_vcm = v(vcm)
+let ib_rail = v(vdd) - v(vssl)
+let ib_casc = v(vcasc)
+let ib_fcasc = v(vfcasc)
+wrdata startup_slow.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
 .endc
 .end

@@ -3,13 +3,14 @@ TIA two-tone intercept at 20 and 21 MHz
 * The source is the RF port seen at IF through the balun and the commutating
 * quad: 50 ohm times n^2 (n = 0.75), 14.06 ohm a side, centred on VCM, with
 * the EMF scaled by n and by 2/pi. The balun's loss is left out, so the drive
-* errs high. Two runs 6 dB apart: two tones of -21 dBm and of -15 dBm at the
-* RF port, the second being the maximum input. The quad holds its LOP pair on.
+* errs high. Two runs 6 dB apart (two tones of -23 and of -17 dBm at the RF
+* port) give the intercept, and a third at the maximum input (two tones of
+* -15 dBm) the headroom figures. The quad holds its LOP pair on.
 
 .include "$ROOT/benches/tia_path.spi"
 .include "$ROOT/benches/tia_nodeset.spi"
 
-.param prf = -21
+.param prf = -23
 .param tone = '0.75*2/3.14159265*sqrt(8*50*1e-3*pow(10, prf/10))/2'
 
 Vdd vdd 0 {vdd}
@@ -47,10 +48,15 @@ echo "ifcm_offset_mv = $&ifcm_offset"
 * Save the output, the TIA nodes and the follower currents
 save v(ifp) v(ifn) v(vdd) v(xpath.xtia.xp) v(xpath.xtia.xn) v(xpath.xtia.tail) v(xpath.xtia.cp) v(xpath.xtia.cn) v(xpath.xtia.fp) v(xpath.xtia.fn) @q.xpath.xtia.xq4p1.qnpn13g2[ic] @q.xpath.xtia.xq4p2.qnpn13g2[ic] @q.xpath.xtia.xq4n1.qnpn13g2[ic] @q.xpath.xtia.xq4n2.qnpn13g2[ic]
 
-* Run the small level, settle 300 ns, record 1 us
+* Run the two intercept levels, settle 300 ns, record 1 us
 tran 0.1n 1.3u 0 0.1n
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_small.txt ifd
+alterparam prf = -17
+reset
+tran 0.1n 1.3u 0 0.1n
+let ifd = v(ifp) - v(ifn)
+wrdata twotone_large.txt ifd
 
 * Run the maximum input
 alterparam prf = -15

@@ -26,7 +26,7 @@ XMS6 SN SN VSS VSS sg13_hv_nmos w=1u l=1u
 XMS2 SU SN VSS VSS sg13_hv_nmos w=4u l=1u ; releases only on the core's own mirrored current
 XMS1 PG SU VSS VSS sg13_hv_nmos w=2u l=1u ; pulls the PMOS gates down until the core runs
 
-* unit current sinks, flat over temperature
+* unit current sinks from the VCM reference
 XMVI VD GCM VR VSS sg13_hv_nmos w=30u l=1u ; the VCM replica's density, so VR sits on the 1.26 V reference
 XRV VR VSS VSS rppd w=2u l=48u ; 200 uA from the reference
 XMPV VD VD VDD VDD sg13_hv_pmos w=200u l=2u ng=10
@@ -36,7 +36,7 @@ Xdec_sink VSINK VSS cap_cmim w=40u l=40u
 Xdec_vd VD VDD cap_cmim w=40u l=40u
 
 * tail reference
-XMPT VTAIL VD VDD VDD sg13_hv_pmos w=80u l=2u ng=4 ; 80 uA from the flat reference, so the tail holds 16 mA at cold
+XMPT VTAIL VD VDD VDD sg13_hv_pmos w=80u l=2u ng=4 ; 80 uA from the VCM reference, so the tail keeps 13 mA at slow_cold, not the core's 11
 XMNT VTAIL VTAIL VSS VSS sg13_hv_nmos w=20u l=1u ; one tail finger at the tail's 4 uA/um
 Xdec_tail VTAIL VSS cap_cmim w=40u l=40u
 
@@ -85,7 +85,7 @@ XQF1 FC1 FC1 FC2 VSS npn13G2 Nx=1 selft=1e-6
 XQF2 FC2 FC2 VCM VSS npn13G2 Nx=1 selft=1e-6
 
 * follower cascode base buffer
-* The divider gives a gain of 1.07, so the output reaches the rail once the
+* The divider gives a gain of 1.05, so the output reaches the rail once the
 * reference drops out at 3.0 V and cold. The loop is broken at FCASCO.
 XMFT FT VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
 XMFA FO FREF FT VSS sg13_hv_nmos w=10u l=1u
@@ -93,7 +93,7 @@ XMFB FM FFB FT VSS sg13_hv_nmos w=10u l=1u
 XMFC FM FM VDD VDD sg13_hv_pmos w=10u l=1u
 XMFD FO FM VDD VDD sg13_hv_pmos w=10u l=1u
 XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD at cold
-XRFA VFCASC FFB VSS rppd w=1u l=7.5u ; 2.02 kohm
+XRFA VFCASC FFB VSS rppd w=1u l=5.2u ; 1.42 kohm
 XRFB FFB VSS VSS rppd w=1u l=110u ; 28.6 kohm
 XCF FCASCO FO cap_cmim w=52u l=52u ; 4 pF Miller capacitor
 Xdec_fcasc VFCASC VSS cap_cmim w=80u l=80u
@@ -102,7 +102,7 @@ Xdec_fcasc VFCASC VSS cap_cmim w=80u l=80u
 XQRP RX CMX RE VSS npn13G2 Nx=3 selft=1e-6 ; the pair's 0.13 mA per NX, 0.3 mW
 XQRC RC RCB RX VSS npn13G2 Nx=1 selft=1e-6 ; biased from the reference, so a VCM pushed up by Rf cannot saturate it
 XMRT RE VTAIL VSS VSS sg13_hv_nmos w=100u l=1u ng=5 ; a fortieth of the tail, one side at a twentieth
-XRR VDD RC VSS rppd w=1u l=82u ; twenty collector loads
+XRR VDD RC VSS rppd w=1u l=164u ; twenty collector loads
 XMRB RC VBLEED VDD VDD sg13_hv_pmos w=120u l=1u ng=4 ; four bleeder fingers
 XQRF RF RC RO VSS npn13G2 Nx=1 selft=1e-6
 XQRG VDD VFCASC RF VSS npn13G2 Nx=1 selft=1e-6

@@ -28,11 +28,11 @@ XQ2N2 CN VCASC XN VSS npn13G2 Nx=10
 XMT TAIL VTAIL VSS VSS sg13_hv_nmos w=4000u l=1u ng=200 ; 16 mA at 4 uA/um, saturated from 0.2 V, one large device matches the replica
 
 * collector loads
-XRCP VDD CP VSS rppd w=4u l=16u ; about 650 ohm, carries the quarter that is not bled
-XRCN VDD CN VSS rppd w=4u l=16u
+XRCP VDD CP VSS rppd w=4u l=32u ; about 1.3 kohm, carries the eighth that is not bled and sets the open-loop gain at 20 MHz
+XRCN VDD CN VSS rppd w=4u l=32u
 
 * bleeding sources
-XMBP CP VBLEED VDD VDD sg13_hv_pmos w=2400u l=1u ng=80 ; 6 mA, stays saturated with 0.45 V of VSD on the signal peaks at slow_cold
+XMBP CP VBLEED VDD VDD sg13_hv_pmos w=2400u l=1u ng=80 ; 7 mA, stays saturated with 0.45 V of VSD on the signal peaks at slow_cold
 XMBN CN VBLEED VDD VDD sg13_hv_pmos w=2400u l=1u ng=80
 
 * collector compensation
@@ -48,7 +48,7 @@ XMKP CN CN CP VSS sg13_hv_nmos w=300u l=1u ng=10
 XMKN CP CP CN VSS sg13_hv_nmos w=300u l=1u ng=10
 
 * output followers
-XQ4P1 FP CP IFP VSS npn13G2 Nx=10 ; 20 NX, 0.3 mA per NX, 11 mA peaks stay in range
+XQ4P1 FP CP IFP VSS npn13G2 Nx=10 ; 20 NX, 0.37 mA per NX, 17 mA peaks stay in range
 XQ4P2 FP CP IFP VSS npn13G2 Nx=10
 XQ4N1 FN CN IFN VSS npn13G2 Nx=10
 XQ4N2 FN CN IFN VSS npn13G2 Nx=10
@@ -62,16 +62,17 @@ XQ5N2 VDD VFCASC FN VSS npn13G2 Nx=10
 * follower keep-alive and clamp
 * When an overload cuts a follower off, the resistor keeps its cascode on and
 * the two diodes hold its VCE near 1.3 V at 90 C, so it stays below 1.6 V at
-* 3.6 V. Below the absolute maximum input the diodes pass no signal current.
+* 3.6 V. Near the maximum input they begin to conduct into the output node,
+* where the feedback suppresses their nonlinearity.
 XRKP FP IFP VSS rppd w=1u l=19u ; 5 kohm, 0.2 mA
 XRKN FN IFN VSS rppd w=1u l=19u
-XDKP1 FP FP DKP VSS npn13G2 Nx=4 selft=1e-6 ; idle below the absolute maximum input
-XDKP2 DKP DKP IFP VSS npn13G2 Nx=4 selft=1e-6
-XDKN1 FN FN DKN VSS npn13G2 Nx=4 selft=1e-6
-XDKN2 DKN DKN IFN VSS npn13G2 Nx=4 selft=1e-6
+XDKP1 FP FP DKP VSS npn13G2 Nx=10 selft=1e-6 ; well under 1 mW up to the maximum input
+XDKP2 DKP DKP IFP VSS npn13G2 Nx=10 selft=1e-6
+XDKN1 FN FN DKN VSS npn13G2 Nx=10 selft=1e-6
+XDKN2 DKN DKN IFN VSS npn13G2 Nx=10 selft=1e-6
 
 * follower sinks
-XMFP IFP VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37 ; 7.5 mA in 37 fingers of the bias reference, 6.4 mA at cold, 3.6 mA more than the 4.5 mA peak demand
+XMFP IFP VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37 ; 7.5 mA in 37 fingers of the bias reference, 6.4 mA at cold against a 5 mA peak demand
 XMFN IFN VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37
 
 * feedback

@@ -129,10 +129,44 @@ slow_cold, fast_hot) unless the row says otherwise.
      - Fails npn_breakdown at a normal input level
      - The maximum RF input is two tones of -15 dBm each (peak envelope
        -9 dBm). lo_drive applies a single tone at that peak level. Each
-       follower collector is held by an npn cascode whose base sits three
-       VBE plus a PTAT drop above ground, or at VDD where the supply is
-       lower, so the two share VDD - VCM.
-     - Row npn_breakdown with the maximum input applied.
+       follower collector is held by an npn cascode whose base is driven
+       by a PMOS output stage to 1.05 times VCM plus two VBE and 0.1 V, or
+       to VDD where the supply is lower, so the two share VDD - VCM.
+     - Row npn_breakdown with the maximum input applied. Rows
+       dr12_tia_min_vce and tia_overload_vce.
+   * - DR-12
+     - Pair and cascode share two VBE between the tail and the collector.
+       An offset that reverse-biases the pair comes out of the cascode, and
+       at the maximum input a cascode at fast_hot falls to 0.17 V of VCE.
+     - Blocks the design (saturation at the maximum input)
+     - The cascode base is driven by a buffer with a PMOS output from a
+       reference one VBE and 0.1 V above VCM, so a saturated cascode cannot
+       drag it down. The tail and follower sinks run from a flat reference.
+     - tia_twotone prints the smallest VCE of any TIA npn13G2 at the
+       maximum input (vce_min_v). Rows dr12_tia_min_vce at every corner and
+       dr12_tia_min_vce_mismatch over 8 samples at tt.
+   * - DR-14
+     - The follower-cascode base must sit within about 0.1 V of VDD at
+       3.0 V and -40 C and below about 3.24 V at 3.6 V and 90 C. A follower
+       buffer with 0.2 V of dropout brings back the first cut's clipping.
+     - Loses margin, blocks the design if the base is driven by a follower
+     - A two-stage buffer with a PMOS common-source output and a gain of
+       1.05 reaches VDD once its reference drops out at low supply.
+     - tia_twotone prints the smallest follower current at the maximum
+       input (follower_min_ma, row dr14_follower_current). tia_overload
+       prints the largest VCE at the absolute maximum input (row
+       tia_overload_vce).
+   * - DR-15
+     - The whole mixer's IIP3 at tt falls from +12.7 dBm at -16 dBm a tone
+       to +3.5 dBm at -13 dBm a tone, because the TIA output stage starts to
+       limit at the maximum input.
+     - Fails iip3_2g0 once the model is held to the transistors
+     - The output stage no longer cuts off at the maximum input (sinks of
+       7.5 mA, flat over temperature, wider bleeders), and Rf near 150 ohm
+       lowers the conversion gain toward +5 dB.
+     - tia_twotone prints the intercept at two levels 6 dB apart and at
+       the maximum input (row tia_oip3_level_spread). The whole-mixer
+       two-tone run outside CI has not been repeated on this cut.
 
 Minor notes from the same reading. The held-state noise estimate does not
 see the higher TIA noise gain during overlap (about 1 dB). The TIA followers

@@ -139,15 +139,88 @@ The LO amplifier and limiter still carry selft=0 while the TIA heats, so their
 figures in the whole-mixer benches may be off by this effect. The fix is to
 give every npn13G2 either its self-heating or selft=1e-6.
 
-TIA and bias changes not yet run whole
---------------------------------------
+NMOS tail and the chain span target
+-----------------------------------
 
-A later cut of the TIA and bias block passed its own benches at tt,
-slow_cold, fast_hot and two crossing corners, but has not been run in the
-whole mixer or in a whole sign-off, so it is not taken yet. It differs as
-follows. The tail is an NMOS (W = 4000 um, L = 1 um), because the kit gives
-each npn13G2 instance 10 % area mismatch whatever its NX and an npn tail
-left up to 0.97 mA per switch over mismatch. The chain span target is 2.96 V,
-so the rail regulator keeps loop gain at a 3.0 V supply. The TIA benches
-start from node sets. Its OIP3 at slow_cold is 23.9 dBm, below the plan's
-+25 dBm worst-corner budget, because the followers drop to 2.9 mA at cold.
+The TIA tail is an sg13_hv NMOS (W = 4000 um, L = 1 um). An npn13G2 tail left
+up to 0.97 mA per switch over mismatch, because the kit gives each npn13G2
+instance 10 % area mismatch whatever its NX. A trial with a chain span target
+of 2.96 V kept the rail regulator in regulation at a 3.0 V supply, but it was
+not taken: the span stays near 3.05 V at typical for the chain's speed, the
+regulator drops out at 3.0 V by design, and bias_loop judges it at 3.05, 3.1
+and 3.2 V at slow_cold instead.
+
+Operating point at fast_hot
+---------------------------
+
+Every bench with the TIA and the bias block failed its operating point at
+fast_hot, although the circuit has one normal operating point there. Two
+causes worked together. The follower-cascode base VFCASC was a node of about
+20 kohm loaded by about 9 uA of base current, and Newton found no path to the
+self-heated npn13G2 thermal nodes. Fix: the cascode base VCASC and the
+follower-cascode base VFCASC are driven by two-stage buffers with PMOS
+outputs, and every TIA bench and the whole-mixer setup start from node sets
+near the typical solution that include the thermal nodes. The same node sets
+converge at all three corners.
+
+TIA overload at the maximum input
+---------------------------------
+
+At two tones of -15 dBm the first cut clipped at +-0.8 V differential, its
+followers were cut off 14 % of the time at tt and up to 32 % at slow_cold, a
+saturated cascode dragged VCASC from 2.08 V to 1.56 V through its forward
+base-collector junction, and the other cascode reached 2.08 V of VCE. Cause:
+4 mA follower sinks against a peak demand of 4 mA (Rf near 200 ohm), a
+VCASC line fed by a 0.16 mA source, and no clamp. Fix: Rf near 150 ohm, sinks
+of 7.5 mA from a flat reference, a buffered VCASC, a rail-to-rail VFCASC, NMOS
+diodes across the collectors and diode pairs across the followers.
+
+PMOS collector clamp
+--------------------
+
+The first collector clamp, two sg13_hv PMOS diodes in their own wells, began
+to conduct at the maximum input and cut the TIA OIP3 there from +29.3 dBm to
++15.7 dBm at tt. NMOS diodes with their body at VSS have a threshold near
+1 V at the collector level. With L = 1 um their leakage no longer shows in the
+intercept, while they still hold every cascode below 1.6 V at the overload.
+
+Follower current and the intercept at the maximum input
+-------------------------------------------------------
+
+With 6 mA sinks the TIA OIP3 at the maximum input was 1.3 dB below the
+small-signal figure at tt. The follower current swung between 3.9 and 8.5 mA,
+and the follower's VBE modulation set the IM3 products. Sinks of 9 mA gave
++32.4 dBm. The sinks are now 7.5 mA, which puts the TIA at about 31 mA against
+its budget of 26 mA.
+
+Bleeders out of saturation at slow_cold
+---------------------------------------
+
+At slow_cold the OIP3 at the maximum input was 2 dB below the small-signal
+figure, and 4.7 dB better at the same corner with a 3.3 V supply. The
+bleeder PMOS kept only 0.45 V of VSD on the collector peaks and left
+saturation. Doubling their width (2400 um) lowered their overdrive and raised
+the figure at the maximum input from +26.7 dBm to +29.4 dBm.
+
+Follower VCE at the absolute maximum input
+------------------------------------------
+
+With the followers cut off at two tones of -5 dBm, the output fell to 0.8 V
+while the follower collector stayed at the cascode emitter, which gave 1.55 to
+1.60 V of VCE at tt. A 600 ohm bypass from the cascode emitter to the output
+held it, but took so much of the sink current that the follower cut off at
+the maximum input at slow_cold. Fix: a 5 kohm keep-alive resistor and two
+npn13G2 diodes (NX = 10) across each follower, and a VFCASC that falls with
+temperature (two VBE over VCM with a gain of 1.05). The largest VCE at the
+overload is now near 1.5 V, above the design budget of 1.4 V but below the
+1.6 V limit.
+
+Device currents lost after reset
+--------------------------------
+
+A bench that ran a second transient after ``reset`` printed a follower
+current of 4.08 mA at slow_cold, where the waveform showed 1.37 mA. The
+``reset`` command clears the save list, so the device current was no longer
+a vector and vecmin returned its last value. Fix: tia_twotone saves its
+device currents again after ``reset``, and fails if a current vector is
+shorter than the record.

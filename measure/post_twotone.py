@@ -18,6 +18,7 @@ def arguments(argv):
     parser.add_argument("--t0", type=float, help="window start, s")
     parser.add_argument("--t1", type=float, help="window end, s")
     parser.add_argument("--gain", type=float, help="gain ahead of the output, dB, for IIP3")
+    parser.add_argument("--max-input", help="a further record at the maximum input, reported on its own")
     return parser.parse_args(argv)
 
 
@@ -72,8 +73,9 @@ def main(argv=None):
     if len(args.files) > 2:
         raise MeasureError(f"{len(args.files)} records given, at most two levels are compared")
     results = [measure_record(args, name) for name in args.files]
+    extra = level_figures(measure_record(args, args.max_input), "_max") if args.max_input else []
     if len(results) == 1:
-        print_figures(level_figures(results[0], ""))
+        print_figures(level_figures(results[0], "") + extra)
         return
 
     # Compare the two levels
@@ -89,7 +91,7 @@ def main(argv=None):
     ]
     figures += level_figures(small, "_small")
     figures += level_figures(large, "_large")
-    print_figures(figures)
+    print_figures(figures + extra)
 
 
 if __name__ == "__main__":

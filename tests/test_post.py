@@ -204,6 +204,23 @@ def test_twotone_takes_worse_level(tmp_path, quintic, worse):
         result[f"oip3_{better}_dbm"] - result[f"oip3_{worse}_dbm"], abs=1e-3)
 
 
+def test_twotone_reports_maximum_input_apart(tmp_path):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
+    wavefile.write(tmp_path / "large.txt", scaled_two_tone(1.5e-6, 2.0, 0.0))
+    wavefile.write(tmp_path / "max.txt", scaled_two_tone(1.5e-6, 2.5, -20.0))
+    result = figures(run("post_twotone", "small.txt", "large.txt", "--max-input", "max.txt",
+                         "--f1", "20e6", "--f2", "21e6", folder=tmp_path))
+    assert result["oip3_max_dbm"] < result["oip3_large_dbm"] - 0.5
+    assert result["oip3_dbm"] == pytest.approx(min(result["oip3_small_dbm"], result["oip3_large_dbm"]))
+    assert result["fund_max_dbm"] == pytest.approx(result["fund_large_dbm"] + 20 * math.log10(1.25), abs=0.2)
+
+
+def test_twotone_missing_maximum_input_fails(tmp_path):
+    wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
+    failed(run("post_twotone", "small.txt", "--max-input", "max.txt", "--f1", "20e6", "--f2", "21e6",
+               folder=tmp_path), "file is missing")
+
+
 def test_twotone_levels_in_wrong_order_fail(tmp_path):
     wavefile.write(tmp_path / "small.txt", scaled_two_tone(1.5e-6, 1.0, 0.0))
     wavefile.write(tmp_path / "large.txt", scaled_two_tone(1.5e-6, 2.0, 0.0))
