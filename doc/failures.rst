@@ -184,6 +184,23 @@ to conduct at the maximum input and cut the TIA OIP3 there from +29.3 dBm to
 1 V at the collector level. With L = 1 um their leakage no longer shows in the
 intercept, while they still hold every cascode below 1.6 V at the overload.
 
+Start-up held off by a sink line
+--------------------------------
+
+A DC sweep of the supply from 0 V at ff, 3.6 V and 27 C ended with the
+reference core off (PG at 3.29 V, VCM at 0.18 V, VSSL and VBLEED at VDD).
+The start-up device was released by VSINK, which sat at 0.73 V while the core
+was off. Fix: the release device is driven by a small PMOS mirror of the core
+itself (PG) into a diode, so it sees current only when the core runs.
+
+Bias loops at 3.2 V and slow_cold
+---------------------------------
+
+The bias_loop bench converges at slow_cold at 3.0, 3.05 and 3.1 V and at tt
+and fast_hot, but at slow_cold with a 3.2 V supply neither the typical nor the
+slow_cold node sets, nor more gmin and source steps, reach an operating point,
+and the transient operating point fails. Fix still open.
+
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
 
@@ -191,7 +208,10 @@ With 6 mA sinks the TIA OIP3 at the maximum input was 1.3 dB below the
 small-signal figure at tt. The follower current swung between 3.9 and 8.5 mA,
 and the follower's VBE modulation set the IM3 products. Sinks of 9 mA gave
 +32.4 dBm. The sinks are now 7.5 mA, which puts the TIA at about 31 mA against
-its budget of 26 mA.
+its budget of 26 mA. The collector loads were then doubled to about 1.3 kohm,
+so they carry an eighth of the collector current and the open-loop gain at
+20 MHz rises, which brought the two intercept levels at tt from 1.0 dB to
+0.7 dB apart.
 
 Bleeders out of saturation at slow_cold
 ---------------------------------------

@@ -20,33 +20,74 @@ of thick-oxide devices running on a regulated 3.05 V span.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-one `signoff run signoff/ilomix.toml` of the benches named in the table.
-Figures at fast_hot are missing where the whole-mixer operating point did not
-converge there; `signoff/pending` lists those rows.
+Every figure below comes from the schematic (no layout is drawn yet). The
+rows of mixer_2g0, tia_twotone, tia_loop, startup and noise come from
+`signoff sim` runs of those benches on the current TIA and bias block. The
+other rows come from an earlier `signoff run signoff/ilomix.toml` that
+predates it, and fast_hot figures of the whole mixer are missing where its
+operating point did not converge then; `signoff/pending` lists those rows.
 
 | Figure | Bench | tt | slow_cold | Specification |
 |---|---|---|---|---|
 | Conversion gain, 0.7 GHz | mixer_0g7 | 7.4 dB | 8.8 dB | at least 0 dB |
-| Conversion gain, 2.0 GHz | mixer_2g0 | 7.9 dB | 9.1 dB | at least 0 dB |
+| Conversion gain, 2.0 GHz | mixer_2g0 | 5.3 dB | 6.7 dB | at least 0 dB |
 | Conversion gain, 2.7 GHz | mixer_2g7 | 7.0 dB | 8.7 dB | at least 0 dB |
 | Gain change, LO -3 to +6 dBm | lo_drive | 0.04 dB | 0.01 dB | at most 0.5 dB |
-| TIA OIP3 (fast_hot +29.2 dBm) | tia_twotone | +27.3 dBm | +24.1 dBm | at least +20 dBm |
-| TIA loop phase margin | tia_loop | 86 deg | 89 deg | at least 55 deg |
+| TIA OIP3 (fast_hot +34.8 dBm) | tia_twotone | +33.8 dBm | +30.8 dBm | at least +20 dBm |
+| TIA loop phase margin (fast_hot 91 deg) | tia_loop | 92 deg | 93 deg | at least 55 deg |
 | LO amplifier loop phase margin (fast_hot 53 deg) | lo_amp_loop | 56 deg | 57 deg | at least 45 deg |
-| Bias start-up (fast_hot 0.57 us) | startup | 0.89 us | 1.12 us | at most 10 us |
-| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 8.7 dB | | at most 14 dB |
-| Supply power, LO at 1.98 GHz | mixer_2g0 | 243 mW | | at most 300 mW |
-| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.9 dB | -13.6 dB | at most -10 dB |
+| Bias start-up, 1 us and 100 us ramps (fast_hot 0.43 us) | startup | 0.71 us | 5.0 us | at most 10 us |
+| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.0 dB | | at most 14 dB |
+| Supply power, LO at 1.98 GHz | mixer_2g0 | 267 mW | | at most 300 mW |
+| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.8 dB | -13.1 dB | at most -10 dB |
 | Largest npn13G2 VCE | lo_drive | 1.51 V | 2.08 V (unmet) | at most 1.6 V |
 | Largest sg13_hv gate voltage | lo_drive | 3.20 V | 3.13 V | at most 3.3 V |
-| TIA open-loop gain at 20 MHz | tia_loop | 46.8 dB | 46.4 dB | at least 40 dB (plan) |
+| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | at least 40 dB (plan) |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
 (3.9 dB) of ideal square-wave commutation. It does not see the higher TIA
 noise gain during the overlap of the two LO phases, which can add about 1 dB.
 Mixer IIP3 comes from the Verilog-A model, which is not built yet.
+
+## TIA and bias block
+
+The TIA converts with about +5 dB at 2.0 GHz (Rf near 150 ohm). Its cascode
+base and its follower-cascode base are driven by two-stage buffers with PMOS
+outputs, so no bias line that carries base current is a high-impedance node,
+and the follower-cascode base reaches VDD at 3.0 V and -40 C. The tail (16 mA)
+and the follower sinks (7.5 mA each) run from a reference derived from VCM.
+NMOS diodes across the collectors and two diodes across each follower hold
+every npn13G2 below 1.6 V up to the absolute maximum RF input of two tones of
+-5 dBm (peak envelope +1 dBm), 10 dB above the maximum input. The output
+clips there, and no device exceeds its limit.
+
+The figures below come from the schematic, from `signoff sim` of each bench
+at each corner with no mismatch samples. The intercept levels are two tones
+of -23 and -17 dBm at the RF port, and the headroom figures are taken at the
+maximum input.
+
+| Figure | Bench | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| TIA OIP3, worse level | tia_twotone | +33.8 dBm | +30.8 dBm | +34.8 dBm | at least +20 dBm |
+| Intercept spread, 6 dB apart | tia_twotone | 0.71 dB | 1.40 dB (unmet) | 0.28 dB | at most 1 dB |
+| Smallest TIA npn13G2 VCE, maximum input | tia_twotone | 0.44 V | 0.42 V | 0.44 V | at least 0.3 V |
+| Smallest follower current, maximum input | tia_twotone | 2.8 mA | 1.3 mA | 4.4 mA | at least 0.5 mA |
+| DC current per switch | tia_twotone | 0.014 mA | 0.042 mA | 0.014 mA | at most 1 mA |
+| Largest npn13G2 VCE, absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.53 V | at most 1.6 V |
+| Largest sg13_hv gate voltage, absolute maximum input | tia_overload | 2.37 V | 2.39 V | 2.62 V | at most 3.3 V |
+| TIA loop phase margin | tia_loop | 92 deg | 93 deg | 91 deg | at least 55 deg |
+| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB |
+| Smallest bias loop phase margin | bias_loop | 58 deg | 58 deg | 58 deg | at least 45 deg |
+| Start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
+| SSB noise figure at 2.0 GHz, estimate | noise | 9.0 dB | | | at most 14 dB |
+
+At slow_cold and 3.0 V the rail regulator is in dropout and its loop gain is
+0.03, so bias_loop prints that gain and judges the margin of the other loops.
+At 3.05 V the regulator's gain is 0.06, and at 3.1 V it has 101 degrees of
+margin. At 3.2 V the bias_loop operating point does not converge at
+slow_cold, so that case has no figure yet. The largest VCE at the absolute
+maximum input lies above the 1.4 V design budget, though below the limit.
 
 ## Ports
 
