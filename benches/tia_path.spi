@@ -1,4 +1,4 @@
-* TIA test path: held quad, TIA and bias block
+* TIA test path with the held quad and the bias block
 
 .subckt tia_path RFP RFN GATEON IFP IFN FBP FBN VDD VSS VCM VSSL
 Xquad RFP RFN SUMP SUMN VSS VSS GATEON VCM VSS quad

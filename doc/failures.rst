@@ -191,7 +191,11 @@ A DC sweep of the supply from 0 V at ff, 3.6 V and 27 C ended with the
 reference core off (PG at 3.29 V, VCM at 0.18 V, VSSL and VBLEED at VDD).
 The start-up device was released by VSINK, which sat at 0.73 V while the core
 was off. Fix: the release device is driven by a small PMOS mirror of the core
-itself (PG) into a diode, so it sees current only when the core runs.
+itself (PG) into a diode, so it sees current only when the core runs. A DC
+sweep from 0 V at ff, 3.6 V and -40 C now ends in the normal state (PG at
+2.63 V, VCM at 1.21 V). At 27 C the sweep stops converging near 0.1 V, so
+there the start-up rests on the ramp transients of the startup bench, which
+settle in 0.40 us.
 
 Bias loops at 3.2 V and slow_cold
 ---------------------------------
