@@ -141,7 +141,7 @@ slow_cold, fast_hot) unless the row says otherwise.
      - Blocks the design (saturation at the maximum input)
      - The cascode base is driven by a buffer with a PMOS output from a
        reference one VBE and 0.1 V above VCM, so a saturated cascode cannot
-       drag it down. The tail and follower sinks run from a flat reference.
+       drag it down. The tail and follower sinks run from the VCM reference.
      - tia_twotone prints the smallest VCE of any TIA npn13G2 at the
        maximum input (vce_min_v). Rows dr12_tia_min_vce at every corner and
        dr12_tia_min_vce_mismatch over 8 samples at tt.
@@ -162,7 +162,7 @@ slow_cold, fast_hot) unless the row says otherwise.
        limit at the maximum input.
      - Fails iip3_2g0 once the model is held to the transistors
      - The output stage no longer cuts off at the maximum input (sinks of
-       7.5 mA, flat over temperature, wider bleeders), and Rf near 150 ohm
+       7.5 mA from the VCM reference, wider bleeders), and Rf near 150 ohm
        lowers the conversion gain toward +5 dB.
      - tia_twotone prints the intercept at two levels 6 dB apart and at
        the maximum input (row tia_oip3_level_spread). The whole-mixer

@@ -172,7 +172,7 @@ saturated cascode dragged VCASC from 2.08 V to 1.56 V through its forward
 base-collector junction, and the other cascode reached 2.08 V of VCE. Cause:
 4 mA follower sinks against a peak demand of 4 mA (Rf near 200 ohm), a
 VCASC line fed by a 0.16 mA source, and no clamp. Fix: Rf near 150 ohm, sinks
-of 7.5 mA from a flat reference, a buffered VCASC, a rail-to-rail VFCASC, NMOS
+of 7.5 mA from the VCM reference, a buffered VCASC, a rail-to-rail VFCASC, NMOS
 diodes across the collectors and diode pairs across the followers.
 
 PMOS collector clamp
