@@ -82,6 +82,10 @@ maximum input.
 | Start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
 | SSB noise figure at 2.0 GHz, estimate | noise | 9.0 dB | | | at most 14 dB |
 
+Over 8 fixed-seed mismatch samples at tt, tia_twotone gave an OIP3 of +33.4
+to +34.2 dBm, a smallest VCE of 0.42 V or more and a DC current of at most
+0.10 mA per switch.
+
 At slow_cold and 3.0 V the rail regulator is in dropout and its loop gain is
 0.03, so bias_loop prints that gain and judges the margin of the other loops.
 At 3.05 V the regulator's gain is 0.06, and at 3.1 V it has 101 degrees of
