@@ -4,7 +4,7 @@ CONFIG ?= signoff/ilomix.toml
 BENCH ?= mixer_2g0
 CORNER ?= tt
 PYTHON ?= python3
-PROBES ?= benches/stress.spi
+PROBES_DIR ?= benches
 # Run a layout script in a Python with the klayout module, or else in KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
 BLOCKS = quad lo_chain
@@ -36,11 +36,13 @@ im3:
 clean:
 	rm -rf build
 
-# Regenerate the stress probes of lo_drive
+# Regenerate the stress probes of lo_drive and tia_overload
 probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
-		--out $(PROBES) cells/ilomix.spice cells/balun_rf.spice \
+		--out $(PROBES_DIR)/stress.spi cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice
+	$(PYTHON) benches/probes.py --top tia_path --instance xpath --nets rfp rfn gateon ifp ifn ifp ifn vdd 0 vcm vssl \
+		--out $(PROBES_DIR)/tia_stress.spi benches/tia_path.spi cells/quad.spice cells/tia.spice cells/bias.spice
 
 # Draw the quad and the LO chain
 layout: $(BLOCKS:%=build/gds/%.gds)

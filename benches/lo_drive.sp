@@ -21,8 +21,6 @@ ilomix LO drive range and device stress
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(rfsource) v(xdut.xlimiter.inp)
-.include "$ROOT/benches/stress.save.spi"
 
 * Clear running extremes
 set stress_vce = -1
@@ -40,6 +38,10 @@ set stress_to = 100n
 foreach power -3 0 6
   alterparam plo = $power
   reset
+
+  * Save again, because reset clears the save list
+  save v(ifp) v(ifn) v(rfsource) v(xdut.xlimiter.inp)
+.include "$ROOT/benches/stress.save.spi"
   tran 10p 100n 0 4p
   let ifd = v(ifp) - v(ifn)
   let vs = v(rfsource)
@@ -63,6 +65,7 @@ end
 alterparam plo = 0
 alterparam prf = -25
 reset
+save v(ifp) v(ifn) v(rfsource)
 tran 10p 100n 0 4p
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)

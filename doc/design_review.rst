@@ -130,24 +130,26 @@ slow_cold, fast_hot) unless the row says otherwise.
      - Fails npn_breakdown at a normal input level
      - The maximum RF input is two tones of -15 dBm each (peak envelope
        -9 dBm). lo_drive applies a single tone at that peak level. Each
-       follower collector is held by an npn cascode whose base sits three
-       VBE plus a PTAT drop above ground, or at VDD where the supply is
-       lower, so the two share VDD - VCM.
-     - Row npn_breakdown with the maximum input applied.
+       follower collector is held by an npn cascode whose base is driven
+       by a PMOS output stage to 1.05 times VCM plus two VBE and 0.1 V, or
+       to VDD where the supply is lower, so the two share VDD - VCM.
+     - Row npn_breakdown with the maximum input applied. Rows
+       dr12_tia_min_vce and tia_overload_vce.
    * - DR-12
      - The TIA's inputs and outputs both sit at VCM and its collectors one
        follower VBE above the output, so pair and cascode share two VBE. An
-       offset of 0.3 V that reverse-biases the pair leaves the cascode 0.45 V
-       at fast_hot, and the maximum input then drives it to 0.17 V with its
-       base-collector junction forward-biased.
+       offset that reverse-biases the pair comes out of the cascode, and at
+       the maximum input a cascode at fast_hot falls to 0.17 V of VCE with
+       its base-collector junction forward-biased.
      - Blocks the design (saturation at the maximum input)
-     - The cascode base is driven about one VBE above VCM from a
-       low-impedance source, and any offset is kept small and falling with
-       temperature.
-     - Row dr12_tia_vce_min: lo_drive prints the smallest VCE of any TIA
-       npn13G2 over the record at the maximum input (tia_vce_min_v), at
-       least 0.3 V at every corner. The same figure over 8 mismatch samples
-       on a short TIA bench.
+     - The cascode base is driven by a buffer with a PMOS output from a
+       reference one VBE and 0.1 V above VCM, so a saturated cascode cannot
+       drag it down. The tail and follower sinks run from the VCM reference.
+     - tia_twotone prints the smallest VCE of any TIA npn13G2 at the
+       maximum input (vce_min_v), held by rows dr12_tia_min_vce at every
+       corner and dr12_tia_min_vce_mismatch over 8 samples at tt. lo_drive
+       prints the same figure over the whole-mixer record at the maximum
+       input (tia_vce_min_v, row dr12_tia_vce_min).
    * - DR-13
      - The power budget undercounted the bias block and the LO amplifier,
        and the chain's switched capacitance at fanout 1.35 with 300 um
@@ -158,27 +160,32 @@ slow_cold, fast_hot) unless the row says otherwise.
      - Row supply_power at tt (mixer_2g0). lo_path prints the chain current
        at 1.98 GHz.
    * - DR-14
-     - At 3.0 V and -40 C the follower-cascode base must sit at 2.83 to
-       2.93 V, yet below about 3.24 V at 3.6 V and 90 C, so a follower
-       buffer with 0.2 V of dropout brings back the clipping. VG0 is 2.88 V
-       there, 0.12 V below VDD.
-     - Loses margin, blocks if the base is driven by a follower
-     - The follower-cascode base is driven rail to rail by a PMOS
-       common-source output, and the VG0 source reaches the rail.
-     - tia_overload and lo_drive at slow_cold print the followers' smallest
-       VCE. lo_path prints the VG0 headroom below VDD.
+     - The follower-cascode base must sit within about 0.1 V of VDD at
+       3.0 V and -40 C and below about 3.24 V at 3.6 V and 90 C. A follower
+       buffer with 0.2 V of dropout brings back the first cut's clipping.
+       VG0 lies only 0.12 V below VDD at 3.0 V and -40 C.
+     - Loses margin, blocks the design if the base is driven by a follower
+     - A two-stage buffer with a PMOS common-source output and a gain of
+       1.05 reaches VDD once its reference drops out at low supply.
+     - tia_twotone prints the smallest follower current at the maximum
+       input (follower_min_ma, row dr14_follower_current). tia_overload
+       prints the largest VCE at the absolute maximum input (row
+       tia_overload_vce). lo_path prints the VG0 headroom below VDD.
    * - DR-15
-     - At tt the worse IM3 product grows 27 dB for 3 dB of input between
-       -16 and -13 dBm a tone, because the TIA output stage starts to limit
-       at the stated maximum input. The whole mixer's IIP3 is then set by
-       clipping, not by the TIA's cubic term.
+     - The whole mixer's IIP3 at tt falls from +12.7 dBm at -16 dBm a tone
+       to +3.5 dBm at -13 dBm a tone, because the TIA output stage starts to
+       limit at the maximum input. The IIP3 is then set by clipping, not by
+       the TIA's cubic term.
      - Fails iip3_2g0 once the model is held to the transistors
-     - The output stage no longer cuts off at the maximum input, and the
-       gain is lowered toward +5 dB.
-     - Row max_input_compression: lo_drive prints how far the gain at the
-       maximum input lies below the small-signal gain (at most 0.2 dB).
-       ``make im3`` runs the whole mixer with two tones at tt and slow_cold,
-       at -21 and -18 dBm a tone, and prints the IIP3 and the IM3 slope.
+     - The output stage no longer cuts off at the maximum input (sinks of
+       7.5 mA from the VCM reference, wider bleeders), and Rf near 150 ohm
+       lowers the conversion gain toward +5 dB.
+     - tia_twotone prints the intercept at two levels 6 dB apart and at
+       the maximum input (row tia_oip3_level_spread). lo_drive prints how
+       far the gain at the maximum input lies below the small-signal gain
+       (row max_input_compression, at most 0.2 dB). ``make im3`` runs the
+       whole mixer with two tones at tt and slow_cold, at -21 and -18 dBm a
+       tone, and prints the IIP3 and the IM3 slope.
    * - DR-16
      - With one tone only, the IF phase still drifts after 100 ns of
        settling, which puts skirts at -56 dBc (slow_cold) and -63 dBc (tt)
