@@ -10,17 +10,15 @@ XRINN VCMI INN VSS rppd w=0.5u l=19.19u        ; 10 kohm, equal base-current dro
 XCINN INN VSS cap_cmim w=36.46u l=36.46u       ; 2 pF holds the idle input
 Xwire_inp INP VSS cparasitic c=10f
 
-* Self-heating is off (selft=0) on every npn13G2 here, although the gain devices
-* dissipate more than 1 mW. It was switched off to reach the first whole-mixer
-* operating point and is still to be turned back on.
+* Every device that dissipates near 1 mW or more keeps its self-heating.
 * cascoded pair
-XQ1 C1 INP TAIL VSS npn13G2 Nx=2 selft=0               ; 1.2 mA at balance
-XQ2 C2 INN TAIL VSS npn13G2 Nx=2 selft=0
-XQ3 OUTN CASB C1 VSS npn13G2 Nx=2 selft=0              ; cascode keeps the pair VCE near 1 V
-XQ4 OUTP CASB C2 VSS npn13G2 Nx=2 selft=0
-XRC1 VDD OUTN VSS rppd w=4u l=4.2u             ; 290 ohm, 0.7 V swing
-XRC2 VDD OUTP VSS rppd w=4u l=4.2u
-XQT TAIL REF VSS VSS npn13G2 Nx=8 selft=0              ; 2.4 mA tail, 8 times the reference
+XQ1 C1 INP TAIL VSS npn13G2 Nx=2                       ; 1.2 mA at balance
+XQ2 C2 INN TAIL VSS npn13G2 Nx=2
+XQ3 OUTN CASB C1 VSS npn13G2 Nx=2                      ; cascode keeps the pair VCE near 0.7 V
+XQ4 OUTP CASB C2 VSS npn13G2 Nx=2
+XRC1 VDD OUTN VSS rppd w=4u l=6.6u             ; 440 ohm, 1 V swing for the chain's first stage
+XRC2 VDD OUTP VSS rppd w=4u l=6.6u
+XQT TAIL REF VSS VSS npn13G2 Nx=8                      ; 2.4 mA tail, 8 times the reference
 Xwire_outp OUTP VSS cparasitic c=10f
 Xwire_outn OUTN VSS cparasitic c=10f
 
@@ -29,18 +27,18 @@ XRF1 VDD FC1 VSS rppd w=4u l=3.89u             ; 270 ohm, 0.4 V off the follower
 XRF2 VDD FC2 VSS rppd w=4u l=3.89u
 XCF1 FC1 VSS cap_cmim w=36.46u l=36.46u        ; 2 pF holds the drop when the follower current dips
 XCF2 FC2 VSS cap_cmim w=36.46u l=36.46u
-XQF1 FC1 OUTP LIMP VSS npn13G2 Nx=2 selft=0            ; 1.5 mA
-XQF2 FC2 OUTN LIMN VSS npn13G2 Nx=2 selft=0
+XQF1 FC1 OUTP LIMP VSS npn13G2 Nx=2                    ; 1.5 mA
+XQF2 FC2 OUTN LIMN VSS npn13G2 Nx=2
 XRE1 LIMP VSS VSS rppd w=2u l=10.53u           ; 1.4 kohm, an npn sink would see 2 V VCE
 XRE2 LIMN VSS VSS rppd w=2u l=10.53u
 Xwire_limp LIMP VSS cparasitic c=40f           ; 200 um to the chain
 Xwire_limn LIMN VSS cparasitic c=40f
 
 * reference: cascode base and input common mode follow VDD
-XRA VDD CASB VSS rppd w=1u l=6.19u             ; 1.67 kohm, 0.5 V below VDD
-XRB CASB VCMI VSS rppd w=1u l=12.61u           ; 3.33 kohm, pair VCE 1 V
+XRA VDD CASB VSS rppd w=1u l=9.9u              ; 2.64 kohm, 0.8 V below VDD, room for the 1 V swing
+XRB CASB VCMI VSS rppd w=1u l=8.8u             ; 2.35 kohm, pair VCE 0.7 V
 XRR VCMI REF VSS rppd w=1u l=11.72u            ; 3.1 kohm
-XQR REF REF VSS VSS npn13G2 Nx=1 selft=0               ; 0.3 mA
+XQR REF REF VSS VSS npn13G2 Nx=1 selft=1e-6            ; 0.3 mA, 0.25 mW
 XCCASB CASB VSS cap_cmim w=25.77u l=25.77u     ; 1 pF
 XCVCMI VCMI VSS cap_cmim w=25.77u l=25.77u     ; 1 pF
 
