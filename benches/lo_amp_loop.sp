@@ -4,8 +4,12 @@ LO amplifier loop gain
 
 Vdd vdd 0 {vdd}
 
+.param plo = -3
+.param flo = 2.68e9
+.param vlo = 'sqrt(8*50*1e-3*pow(10, plo/10))'
+
 * 50 ohm LO source and the limiter load
-Vlo src 0 dc 0
+Vlo src 0 dc 0 ac 0 sin(0 {vlo} {flo})
 Rsrc src lo 50
 Xamp lo loa fbk vdd 0 lo_amp
 Xlim loa limp limn vdd 0 limiter
@@ -38,5 +42,57 @@ meas ac unity_gain_ghz find fghz when lgmag=1 cross=last
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt lg
+
+* Match and gain from the LO pin, loop closed
+alter vprobe ac = 0
+alter iprobe ac = 0
+alter vlo ac = 1
+ac lin 21 0.68e9 2.68e9
+let zin = mag(v(lo)/((v(src) - v(lo))/50))
+let gain = mag(v(loa)/v(lo))
+meas ac zin_min_ohm min zin
+meas ac zin_max_ohm max zin
+meas ac gain_min min gain
+meas ac gain_max max gain
+
+* Run the LO range at both band edges
+set vce_min = 10
+set vbc_max = -10
+set vbe_reverse_max = -10
+set base_swing_max = 0
+foreach frequency 0.68e9 2.68e9
+  foreach power -3 0 6
+    alterparam flo = $frequency
+    alterparam plo = $power
+    reset
+    tran 2p 30n 0 2p
+    let vce = v(xamp.col)
+    let vbc = v(xamp.base) - v(xamp.col)
+    let vbe_reverse = -v(xamp.base)
+    meas tran run_vce min vce from=20n to=30n
+    meas tran run_vbc max vbc from=20n to=30n
+    meas tran run_vbe_reverse max vbe_reverse from=20n to=30n
+    meas tran run_base_high max v(xlim.inp) from=20n to=30n
+    meas tran run_base_low min v(xlim.inp) from=20n to=30n
+    let run_base_swing = (run_base_high - run_base_low)/2
+    if run_vce < $vce_min
+      set vce_min = $&run_vce
+    end
+    if run_vbc > $vbc_max
+      set vbc_max = $&run_vbc
+    end
+    if run_vbe_reverse > $vbe_reverse_max
+      set vbe_reverse_max = $&run_vbe_reverse
+    end
+    if run_base_swing > $base_swing_max
+      set base_swing_max = $&run_base_swing
+    end
+    echo "lo_amp at $frequency Hz, $power dBm: smallest VCE $&run_vce V"
+  end
+end
+echo "vce_min_v = $vce_min"
+echo "vbc_max_v = $vbc_max"
+echo "vbe_reverse_max_v = $vbe_reverse_max"
+echo "limiter_swing_v = $base_swing_max"
 .endc
 .end
