@@ -41,7 +41,9 @@ slow_cold, fast_hot) unless the row says otherwise.
        stays near 3.0 V. About seven stages at fanout 1.8 give edges within
        140 ps.
      - Row gain_2g7 at slow_cold. mixer_2g7 prints the edge time
-       (gate_edge_ps). The crossing run at ss 3.0 V 90 C.
+       (gate_edge_ps). Rows lo_gate_edge_2g7 and lo_gate_edge_2g7_ss_hot
+       hold the quad gate edge of lo_path at 2.68 GHz at every corner and
+       at ss, 3.0 V, 90 C.
    * - DR-3
      - Complementary phases cross at mid-span (2.0 to 2.1 V) while a switch
        with its source at VCM turns on at 2.17 to 2.30 V. All four switches
@@ -52,7 +54,10 @@ slow_cold, fast_hot) unless the row says otherwise.
        where VT comes from a replica switch at the same source-to-body
        voltage.
      - mixer_2g0 prints the smallest overlap margin (overlap_margin_v) at
-       every corner. The sf and fs crossing runs.
+       every corner, held by the row mixer_overlap_2g7 for mixer_2g7. Rows
+       lo_overlap_2g7, lo_overlap_2g7_ss_hot and lo_overlap_mismatch hold
+       lo_path at 2.68 GHz at every corner, at ss, 3.0 V, 90 C and over 8
+       mismatch samples. The sf and fs crossing runs of lo_path.
    * - DR-4
      - The output common mode of a bleeder TIA follows VDD while VCM does
        not, and a 3:1 bleed multiplies a tail error by four. At slow_cold

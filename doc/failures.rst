@@ -17,10 +17,22 @@ the 187 ps half period, and the duty error grows into a DC offset that stops
 the chain.
 
 Tried without success: an eighth stage at the same fanout, stages 40 % larger,
-AC coupling at stage 5 or 7, and no keeper. Fix still open. The candidates
-are a fanout near 1.3 to 1.4 in the last three stages (about 50 mA at
-1.98 GHz), a bipolar pre-driver so that fewer inverter stages are needed, or
-a lower top LO frequency at this corner.
+AC coupling at stage 5 or 7, and no keeper. Seven stages at fanout 1.35 (6 to
+36 fingers, P/N = 3) with AC coupling at stages 1, 4 and 7 still stalled in
+the lo_path bench: stages 1 and 2 see about 0.55 V at 2.68 GHz and work as
+small-signal amplifiers with a gain near 2, while their DC gain is above 10,
+so the offset between stage 1's output and stage 2's threshold drove stage 3
+to a rail. Coupling stage 2 as well let the front toggle, but with the
+limiter load at 290 ohm the back stages then missed cycles, and with P/N = 3
+the chain needed more than 30 ns to settle.
+
+Fix: AC coupling and self-bias at stages 1, 2, 4 and 7, P/N = 2 in every
+stage (less input capacitance for the same pull-down), and a limiter load of
+440 ohm in place of 290 ohm, so stage 1 sees about 0.85 V. lo_path at ss,
+3.0 V, 90 C gives 118 ps gate edges, 1.51 V of gate swing and 0.34 V of
+overlap margin at 2.68 GHz (schematic). A self-bias time constant of about
+10 ns at stages 4 and 7 in place of 4 ns and 3 ns settled later and gave
+140 ps, so the short ones are kept.
 
 LO amplifier input match with R1 = 50 ohm
 -----------------------------------------
@@ -29,6 +41,11 @@ With R1 = 50 ohm and R2 = 200 ohm the input impedance was 62 to 69 ohm and
 the gain 3.0. The loop gain is about 5.5 at 1 GHz, so about 12 ohm remain at
 the base. Fixed with R1 = 40 ohm and R2 = 220 ohm, which give 48 to 58 ohm
 and a gain of 3.7 to 4.0 from 0.68 to 2.68 GHz at every corner.
+
+With self-heating on, the crossing run at ss, 3.0 V, 90 C gave 61 to 63 ohm
+and ff, 3.6 V, -40 C gave 45 to 46 ohm, so the lower end of the range sat
+outside 50 ohm within 20 %. R1 is now 36 ohm: lo_amp_loop gives 41.7 to
+58.7 ohm over those two crossings and tt, with a gain of 3.7 to 4.5.
 
 LO amplifier loop phase margin
 ------------------------------
@@ -115,9 +132,18 @@ Overlap margin at slow_cold and 2.68 GHz
 
 The whole mixer at slow_cold with the LO at 2.68 GHz and 0 dBm showed gate
 crossings from 1.56 to 3.0 V, the lowest 0.58 V below turn-on, while the
-block bench of the LO path alone gave 0.30 V. The conversion gain there is
-still 8.3 dB. The cause is not found yet. The figure is printed by mixer_2g7
-(overlap_margin_v) and the row dr3_overlap_margin holds mixer_2g0 to it.
+block bench of the LO path alone gave 0.30 V, and mixer_2g7 at tt printed
+-0.13 V. The conversion gain there is still 8.3 dB.
+
+Cause: the first chain did not keep its duty at 2.68 GHz. The lo_path bench
+with the first cut's LO amplifier, limiter and chain gives -0.07 V at tt and
+2.68 GHz, with the duty of one chain output at 84 %, so the block bench
+reproduces the whole-mixer figure once it runs that chain at that frequency.
+Fix: the rebuilt chain (see the chain stall above). mixer_2g7 at tt now
+prints +0.33 V, as lo_path does (+0.33 V), and lo_path holds 0.23 V or more
+at every corner, at the crossings and over 8 mismatch samples (schematic).
+The row mixer_overlap_2g7 holds mixer_2g7 to it. The whole mixer has not
+been rerun at slow_cold with the rebuilt chain.
 
 npn13G2 collector-emitter voltage at slow_cold
 ----------------------------------------------
@@ -135,9 +161,44 @@ In a block run an npn13G2 with selft=0 loaded after a self-heated one took
 over that device's temperature: next to a neighbour at +20 K it carried 47 %
 more current than alone. A small nonzero value (selft=1e-6, the thermal
 resistance scaled by a millionth) avoids it, and the bias block uses that.
-The LO amplifier and limiter still carry selft=0 while the TIA heats, so their
-figures in the whole-mixer benches may be off by this effect. The fix is to
-give every npn13G2 either its self-heating or selft=1e-6.
+Fixed in the LO amplifier and limiter too: every device there that
+dissipates 0.5 mW or more keeps its self-heating, and the two small reference
+diodes take selft=1e-6. mixer_2g7 and every lo_path and lo_amp_loop run since
+converged with it.
+
+LO amplifier saturates from 0 dBm
+---------------------------------
+
+lo_amp_loop runs the LO amplifier into the limiter at 0.68 and 2.68 GHz and
+-3, 0 and +6 dBm. The smallest VCE of the gain device Q1 is 0.32 to 0.34 V at
+-3 dBm, 0.14 to 0.15 V at 0 dBm and 0.09 V at +6 dBm at tt, and 0.076 to
+0.097 V at +6 dBm over the corners and crossings, with the base-collector
+junction forward by up to 0.92 V. The limiter base stays within 0.37 V peak.
+
+Cause: the matched input delivers 12.6 mA peak at +6 dBm, twice the 6.4 mA
+standing current of Q1. On one half Q1 cuts off and the base swings down by
+up to 0.7 V, which shifts the DC levels of the coupling capacitors; on the
+other half the loop asks for more swing at LOA than the cascode has above
+Q1, the cascode enters triode and the surplus input current flows into the
+base. Tried without success in block runs at tt and 2.68 GHz: a follower
+clamp of 400 um on the collector of Q1 with its gate held at 0.69 of the
+cascode gate (it carried 16 mA and left 0.18 V), a cascode of 320 um, and
+anti-parallel diode-connected npn13G2 (Nx = 4) across R2 with the load at
+150 ohm to centre LOA (0.23 V). Fix still open. The candidates are a standing
+current above the input peak (about 13 mA, beyond the 8 mA budget) or a
+complementary input stage that stays in its loop on both halves, either of
+which changes the plan.
+
+Gate edges at 0.68 GHz at ss, 3.0 V, 90 C
+-----------------------------------------
+
+lo_path at ss, 3.0 V, 90 C gives 119 ps at 2.68 GHz but 154 ps at 1.98 GHz and
+166 ps at 0.68 GHz. The rising edge of each chain output reaches about 2 V
+quickly and then creeps to the rail over about 400 ps, because the PMOS at
+P/N = 2 is weak there, and at a low LO frequency the whole creep falls inside
+the 10 to 90 % window. The crossing of the two phases is not affected (0.43 V
+of margin at 0.68 GHz). The edge limit of 140 ps is stated at 2.68 GHz, so no
+change was made.
 
 TIA and bias changes not yet run whole
 --------------------------------------
