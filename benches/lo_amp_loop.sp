@@ -59,6 +59,7 @@ meas ac gain_max max gain
 set vce_min = 10
 set vbc_max = -10
 set vbe_reverse_max = -10
+set vce_max = -10
 set base_swing_max = 0
 foreach frequency 0.68e9 2.68e9
   foreach power -3 0 6
@@ -72,6 +73,22 @@ foreach frequency 0.68e9 2.68e9
     meas tran run_vce min vce from=20n to=30n
     meas tran run_vbc max vbc from=20n to=30n
     meas tran run_vbe_reverse max vbe_reverse from=20n to=30n
+
+    * Take the largest VCE of the gain device and every limiter npn13G2
+    let vce_q1 = v(xlim.c1) - v(xlim.tail)
+    let vce_q2 = v(xlim.c2) - v(xlim.tail)
+    let vce_q3 = v(xlim.outn) - v(xlim.c1)
+    let vce_q4 = v(xlim.outp) - v(xlim.c2)
+    let vce_qf1 = v(xlim.fc1) - v(limp)
+    let vce_qf2 = v(xlim.fc2) - v(limn)
+    let vce_qt = v(xlim.tail)
+    let vce_gain = v(xamp.col)
+    foreach device q1 q2 q3 q4 qf1 qf2 qt gain
+      meas tran run_vce_max max vce_$device from=10n to=30n
+      if run_vce_max > $vce_max
+        set vce_max = $&run_vce_max
+      end
+    end
     meas tran run_base_high max v(xlim.inp) from=20n to=30n
     meas tran run_base_low min v(xlim.inp) from=20n to=30n
     let run_base_swing = (run_base_high - run_base_low)/2
@@ -91,6 +108,7 @@ foreach frequency 0.68e9 2.68e9
   end
 end
 echo "vce_min_v = $vce_min"
+echo "vce_max_v = $vce_max"
 echo "vbc_max_v = $vbc_max"
 echo "vbe_reverse_max_v = $vbe_reverse_max"
 echo "limiter_swing_v = $base_swing_max"

@@ -1,6 +1,4 @@
 LO path from the LO pin to the quad gates
-* The LO amplifier, limiter, chain and quad run with the bias block. The quad
-* sees the RF balun on one side and the TIA's input network on the other.
 
 .include "$ROOT/cells/balun_rf.spice"
 
@@ -24,6 +22,8 @@ Xchain limp limn lop lon vddchain vssl 0 lo_chain
 Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl bias
 
 * Quad between the balun and the TIA input network
+* The TIA stands in as its summing-node network (Cv, Cf to a quiet output, Rf to
+* VCM), which is all the switch channels see at the LO frequency.
 Xquad rfp rfn sump sumn lop lon vg0 vg0 0 quad
 Rrf rfport 0 50
 Xbalun rfport rfp rfn vcm 0 balun_rf

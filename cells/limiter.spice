@@ -14,10 +14,10 @@ Xwire_inp INP VSS cparasitic c=10f
 * cascoded pair
 XQ1 C1 INP TAIL VSS npn13G2 Nx=2                       ; 1.2 mA at balance
 XQ2 C2 INN TAIL VSS npn13G2 Nx=2
-XQ3 OUTN CASB C1 VSS npn13G2 Nx=2                      ; cascode keeps the pair VCE near 0.7 V
+XQ3 OUTN CASB C1 VSS npn13G2 Nx=2                      ; cascode keeps the pair VCE near 1 V
 XQ4 OUTP CASB C2 VSS npn13G2 Nx=2
-XRC1 VDD OUTN VSS rppd w=4u l=6.6u             ; 440 ohm, 1 V swing for the chain's first stage
-XRC2 VDD OUTP VSS rppd w=4u l=6.6u
+XRC1 VDD OUTN VSS rppd w=4u l=4.2u             ; 290 ohm, 0.7 V swing, the most the followers take below 1.6 V VCE
+XRC2 VDD OUTP VSS rppd w=4u l=4.2u
 XQT TAIL REF VSS VSS npn13G2 Nx=8                      ; 2.4 mA tail, 8 times the reference
 Xwire_outp OUTP VSS cparasitic c=10f
 Xwire_outn OUTN VSS cparasitic c=10f
@@ -35,8 +35,8 @@ Xwire_limp LIMP VSS cparasitic c=40f           ; 200 um to the chain
 Xwire_limn LIMN VSS cparasitic c=40f
 
 * reference: cascode base and input common mode follow VDD
-XRA VDD CASB VSS rppd w=1u l=9.9u              ; 2.64 kohm, 0.8 V below VDD, room for the 1 V swing
-XRB CASB VCMI VSS rppd w=1u l=8.8u             ; 2.35 kohm, pair VCE 0.7 V
+XRA VDD CASB VSS rppd w=1u l=6.19u             ; 1.67 kohm, 0.5 V below VDD
+XRB CASB VCMI VSS rppd w=1u l=12.61u           ; 3.33 kohm, pair VCE 1 V
 XRR VCMI REF VSS rppd w=1u l=11.72u            ; 3.1 kohm
 XQR REF REF VSS VSS npn13G2 Nx=1 selft=1e-6            ; 0.3 mA, 0.25 mW
 XCCASB CASB VSS cap_cmim w=25.77u l=25.77u     ; 1 pF

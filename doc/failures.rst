@@ -26,13 +26,21 @@ to a rail. Coupling stage 2 as well let the front toggle, but with the
 limiter load at 290 ohm the back stages then missed cycles, and with P/N = 3
 the chain needed more than 30 ns to settle.
 
-Fix: AC coupling and self-bias at stages 1, 2, 4 and 7, P/N = 2 in every
-stage (less input capacitance for the same pull-down), and a limiter load of
-440 ohm in place of 290 ohm, so stage 1 sees about 0.85 V. lo_path at ss,
-3.0 V, 90 C gives 118 ps gate edges, 1.51 V of gate swing and 0.34 V of
-overlap margin at 2.68 GHz (schematic). A self-bias time constant of about
-10 ns at stages 4 and 7 in place of 4 ns and 3 ns settled later and gave
-140 ps, so the short ones are kept.
+A cut with AC coupling and self-bias at stages 1, 2, 4 and 7, P/N = 2 and
+a limiter load of 440 ohm in place of 290 ohm toggled at every corner and
+crossing, but the larger swing put the limiter followers at 1.84 V collector
+to emitter at tt and 2.08 V at ff, 3.6 V, -40 C (lo_amp_loop), so it was
+withdrawn. The follower spans the whole limiter swing in its VCE, and the
+swing grows by 40 % from ss, 3.0 V, 90 C to ff, 3.6 V, -40 C, so about
+0.7 V at tt is the most it takes. An sg13_hv cascode without followers left
+only 0.48 V at the chain input at 2.68 GHz.
+
+Fix: eight stages (6, 6, 8, 11, 15, 20, 27 and 36 fingers), AC coupling and
+self-bias at stages 1, 2, 3, 5 and 8, P/N = 2 in every stage (less input
+capacitance for the same pull-down), and the limiter back at 290 ohm. The
+three small-signal stages at the front give the gain that the larger swing
+gave. Eight stages do not invert, so each chain takes the limiter output of
+its own phase.
 
 LO amplifier input match with R1 = 50 ohm
 -----------------------------------------
@@ -139,11 +147,11 @@ Cause: the first chain did not keep its duty at 2.68 GHz. The lo_path bench
 with the first cut's LO amplifier, limiter and chain gives -0.07 V at tt and
 2.68 GHz, with the duty of one chain output at 84 %, so the block bench
 reproduces the whole-mixer figure once it runs that chain at that frequency.
-Fix: the rebuilt chain (see the chain stall above). mixer_2g7 at tt now
-prints +0.33 V, as lo_path does (+0.33 V), and lo_path holds 0.23 V or more
-at every corner, at the crossings and over 8 mismatch samples (schematic).
-The row mixer_overlap_2g7 holds mixer_2g7 to it. The whole mixer has not
-been rerun at slow_cold with the rebuilt chain.
+Fix: the rebuilt chain (see the chain stall above). mixer_2g7 now prints
++0.33 V at tt, as lo_path does, and +0.23 V at slow_cold (was -0.58 V), and
+lo_path holds 0.23 V or more at every corner, at the crossings and over 8
+mismatch samples (schematic). The row mixer_overlap_2g7 holds mixer_2g7 to
+it.
 
 npn13G2 collector-emitter voltage at slow_cold
 ----------------------------------------------
