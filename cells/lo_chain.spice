@@ -8,28 +8,30 @@
 *   NMOS W (um)     12    12    16    22    30    40    54    72
 *   PMOS W (um)     24    24    32    44    60    80   108   144
 *   input coupling  0.6   0.6   0.8         1                 2.4   pF
-*   self-bias       5.5   5.5   5.5         3                 1     kohm
+*   self-bias       8     8     8           3                 1     kohm
 * Stages 1, 2, 3, 5 and 8 are AC-coupled and biased at their own threshold by a
 * resistor from their output, so no offset builds up along the chain and each
 * phase idles at mid-span without LO. Stages 1 to 3 amplify a small signal at
 * 2.68 GHz, where a DC-coupled pair multiplies its offset far more than its
 * signal, so each is coupled. Eight stages do not invert, so LOP follows LIMP.
-* P/N = 2 is faster than 3 into the same load at ss and 90 C.
+* P/N = 2 is faster than 3 into the same load at ss and 90 C. The front
+* self-bias stays at 8 kohm: at 5.5 kohm the chain settled faster, but the
+* whole mixer's operating point no longer converged at slow_cold.
 
 * stages 1 to 4, LOP side
 XCP1 P1I LIMP cap_cmim w=20u l=20u  ; 0.6 pF, bottom plate on the follower
-XRP1 P1I P1 VSS rhigh w=0.5u l=1.6u  ; 5.5 kohm
+XRP1 P1I P1 VSS rhigh w=0.5u l=2.4u  ; 8 kohm
 XMNP1 P1 P1I VSSL VSS sg13_hv_nmos w=12u l=0.45u ng=6
 XMPP1 P1 P1I VDD VDD sg13_hv_pmos w=24u l=0.45u ng=6
 Xwire_p1 P1 VSS cparasitic c=5f
 XCP2 P2I P1 cap_cmim w=20u l=20u  ; 0.6 pF
-XRP2 P2I P2 VSS rhigh w=0.5u l=1.6u
+XRP2 P2I P2 VSS rhigh w=0.5u l=2.4u
 Xwire_p2i P2I VSS cparasitic c=6f
 XMNP2 P2 P2I VSSL VSS sg13_hv_nmos w=12u l=0.45u ng=6
 XMPP2 P2 P2I VDD VDD sg13_hv_pmos w=24u l=0.45u ng=6
 Xwire_p2 P2 VSS cparasitic c=6f
 XCP3 P3I P2 cap_cmim w=23u l=23u  ; 0.8 pF
-XRP3 P3I P3 VSS rhigh w=0.5u l=1.6u
+XRP3 P3I P3 VSS rhigh w=0.5u l=2.4u
 Xwire_p3i P3I VSS cparasitic c=6f
 XMNP3 P3 P3I VSSL VSS sg13_hv_nmos w=16u l=0.45u ng=8
 XMPP3 P3 P3I VDD VDD sg13_hv_pmos w=32u l=0.45u ng=8
@@ -60,18 +62,18 @@ Xwire_lop LOP VSS cparasitic c=60f  ; 300 um to the quad
 
 * stages 1 to 4, LON side
 XCN1 N1I LIMN cap_cmim w=20u l=20u
-XRN1 N1I N1 VSS rhigh w=0.5u l=1.6u
+XRN1 N1I N1 VSS rhigh w=0.5u l=2.4u
 XMNN1 N1 N1I VSSL VSS sg13_hv_nmos w=12u l=0.45u ng=6
 XMPN1 N1 N1I VDD VDD sg13_hv_pmos w=24u l=0.45u ng=6
 Xwire_n1 N1 VSS cparasitic c=5f
 XCN2 N2I N1 cap_cmim w=20u l=20u
-XRN2 N2I N2 VSS rhigh w=0.5u l=1.6u
+XRN2 N2I N2 VSS rhigh w=0.5u l=2.4u
 Xwire_n2i N2I VSS cparasitic c=6f
 XMNN2 N2 N2I VSSL VSS sg13_hv_nmos w=12u l=0.45u ng=6
 XMPN2 N2 N2I VDD VDD sg13_hv_pmos w=24u l=0.45u ng=6
 Xwire_n2 N2 VSS cparasitic c=6f
 XCN3 N3I N2 cap_cmim w=23u l=23u
-XRN3 N3I N3 VSS rhigh w=0.5u l=1.6u
+XRN3 N3I N3 VSS rhigh w=0.5u l=2.4u
 Xwire_n3i N3I VSS cparasitic c=6f
 XMNN3 N3 N3I VSSL VSS sg13_hv_nmos w=16u l=0.45u ng=8
 XMPN3 N3 N3I VDD VDD sg13_hv_pmos w=32u l=0.45u ng=8

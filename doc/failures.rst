@@ -40,7 +40,23 @@ self-bias at stages 1, 2, 3, 5 and 8, P/N = 2 in every stage (less input
 capacitance for the same pull-down), and the limiter back at 290 ohm. The
 three small-signal stages at the front give the gain that the larger swing
 gave. Eight stages do not invert, so each chain takes the limiter output of
-its own phase.
+its own phase. lo_path at 2.68 GHz gives 83 to 118 ps gate edges and 0.25 to
+0.41 V of overlap margin over tt, slow_cold, fast_hot, ss 3.0 V 90 C, ff
+3.0 V 90 C, ff 3.6 V -40 C, sf, fs and tt with bcs and wcs passives, and the
+chain takes 38.4 mA at 1.98 GHz at tt (schematic). A self-bias time constant
+of about 10 ns at the last two coupled stages in place of 4 ns and 3 ns
+settled later and gave 140 ps in the seven-stage cut, so the short ones are
+kept.
+
+Operating point with the eight-stage chain at slow_cold
+-------------------------------------------------------
+
+With 5.5 kohm of self-bias at stages 1 to 3 the whole mixer's operating point
+failed at slow_cold (dynamic and true gmin stepping, then the transient
+operating point), while the seven-stage chain converged at once. At 8 kohm
+and at 11 kohm it converges by dynamic gmin stepping in about 3 s. The chain
+keeps 8 kohm, which settles within the lo_path record at ss, 3.0 V, 90 C. The
+cause inside Newton was not isolated, so the margin is unknown.
 
 LO amplifier input match with R1 = 50 ohm
 -----------------------------------------
@@ -51,8 +67,8 @@ the base. Fixed with R1 = 40 ohm and R2 = 220 ohm, which give 48 to 58 ohm
 and a gain of 3.7 to 4.0 from 0.68 to 2.68 GHz at every corner.
 
 With self-heating on, the crossing run at ss, 3.0 V, 90 C gave 61 to 63 ohm
-and ff, 3.6 V, -40 C gave 45 to 46 ohm, so the lower end of the range sat
-outside 50 ohm within 20 %. R1 is now 36 ohm: lo_amp_loop gives 41.7 to
+and ff, 3.6 V, -40 C gave 45 to 46 ohm, so the slow end sat outside 50 ohm
+within 20 %. R1 is now 36 ohm: lo_amp_loop gives 41.7 to
 58.7 ohm over those two crossings and tt, with a gain of 3.7 to 4.5.
 
 LO amplifier loop phase margin

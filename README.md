@@ -15,7 +15,7 @@ of thick-oxide devices running on a regulated 3.05 V span.
  RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
                     │ RFCT                 ▲ AC-coupled gates, bias VG0
                     └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, VSSL regulator]
- LO ──[LO amp −4]── LOA ──(÷3)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 7 inverters, VDD..VSSL]── LOP/LON
+ LO ──[LO amp −4]── LOA ──(÷3)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
 ```
 
 ## Results
