@@ -2,8 +2,9 @@ ilomix LO drive range and device stress
 * Three whole-mixer runs at LO -3, 0 and +6 dBm with the RF at its largest
 * input, and one at LO 0 dBm with a small RF tone for the compression. The RF
 * tone of -9 dBm has the peak of two tones of -15 dBm each. Every run starts
-* as after an idle LO: the chain latched with LOP low and every quad gate at
-* VG0, so the first LO edges are in the stress maxima.
+* from the operating point without LO, where each chain phase idles at
+* mid-span and every quad gate at VG0, so the first LO edges are in the stress
+* maxima.
 
 .param frf = 2.00e9
 .param flo = 1.98e9
@@ -12,11 +13,6 @@ ilomix LO drive range and device stress
 .param tones = 1
 .param frf2 = frf
 .include "$ROOT/benches/mixer_setup.spi"
-
-* Latch the chain as mismatch would after an idle LO
-.ic v(xdut.lop)={max(0, vdd - 3.05)} v(xdut.lon)={vdd}
-.ic v(xdut.xchain.p6)={vdd} v(xdut.xchain.n6)={max(0, vdd - 3.05)}
-.ic v(xdut.xchain.p5)={max(0, vdd - 3.05)} v(xdut.xchain.n5)={vdd}
 
 .control
 set wr_singlescale
