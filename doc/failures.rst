@@ -40,10 +40,14 @@ self-bias at stages 1, 2, 3, 5 and 8, P/N = 2 in every stage (less input
 capacitance for the same pull-down), and the limiter back at 290 ohm. The
 three small-signal stages at the front give the gain that the larger swing
 gave. Eight stages do not invert, so each chain takes the limiter output of
-its own phase. lo_path at 2.68 GHz gives 83 to 118 ps gate edges and 0.25 to
-0.41 V of overlap margin over tt, slow_cold, fast_hot, ss 3.0 V 90 C, ff
-3.0 V 90 C, ff 3.6 V -40 C, sf, fs and tt with bcs and wcs passives, and the
-chain takes 38.4 mA at 1.98 GHz at tt (schematic). A self-bias time constant
+its own phase. With 5.5 kohm of self-bias at stages 1 to 3, lo_path at
+2.68 GHz gave 83 to 118 ps gate edges and 0.25 to 0.41 V of overlap margin
+over tt, slow_cold, fast_hot, ss 3.0 V 90 C, ff 3.0 V 90 C, ff 3.6 V -40 C,
+sf, fs and tt with bcs and wcs passives, and the chain took 38.4 mA at
+1.98 GHz at tt (schematic). With the 8 kohm kept (see the operating point
+below), lo_path gives 106.7, 110.2, 110.4 and 119.5 ps and 0.33, 0.25, 0.41
+and 0.32 V at tt, slow_cold, fast_hot and ss 3.0 V 90 C, and 0.30 to 0.34 V
+over 8 mismatch samples at tt. A self-bias time constant
 of about 10 ns at the last two coupled stages in place of 4 ns and 3 ns
 settled later and gave 140 ps in the seven-stage cut, so the short ones are
 kept.
@@ -115,8 +119,10 @@ LO amplifier and chain currents
 -------------------------------
 
 The LO amplifier takes 8.5 mA at 0 dBm and 10 mA at +6 dBm against an 8 mA
-budget, and the chain 40.6 mA at 2.68 GHz against 37 mA at 1.98 GHz (34.0 mA
-there). The supply power row at typical carries the effect.
+budget. The rebuilt chain takes 38.4 mA at 1.98 GHz at tt in lo_path, within
+its 42 mA budget, and 41.9 mA at ff, 3.6 V, -40 C. mixer_2g7 at tt draws
+280.5 mW with the LO at 2.68 GHz. The supply power row (mixer_2g0) has not
+been rerun with the eight-stage chain; the seven-stage cut gave 250.2 mW.
 
 Operating point of the whole mixer
 ----------------------------------
@@ -164,8 +170,8 @@ with the first cut's LO amplifier, limiter and chain gives -0.07 V at tt and
 2.68 GHz, with the duty of one chain output at 84 %, so the block bench
 reproduces the whole-mixer figure once it runs that chain at that frequency.
 Fix: the rebuilt chain (see the chain stall above). mixer_2g7 now prints
-+0.33 V at tt, as lo_path does, and +0.23 V at slow_cold (was -0.58 V), and
-lo_path holds 0.23 V or more at every corner, at the crossings and over 8
++0.32 V at tt, as lo_path does, and +0.22 V at slow_cold (was -0.58 V), and
+lo_path holds 0.25 V or more at every corner and crossing and 0.30 V over 8
 mismatch samples (schematic). The row mixer_overlap_2g7 holds mixer_2g7 to
 it.
 
