@@ -7,12 +7,13 @@ import sys
 L_GATE = 0.45
 N_FINGER_W = 2.0
 P_FINGER_W = 4.0
-FINGERS = [6, 8, 11, 15, 20, 27, 36]
+FINGERS = [6, 6, 8, 11, 15, 20, 27, 36]
 COUPLING = {              # stage: MIM side, resistor kind, w, l
-    1: (20.0, "rhigh", 0.5, 3.3),
-    2: (20.0, "rhigh", 0.5, 3.3),
-    4: (25.8, "rppd", 1.0, 11.2),
-    7: (40.0, "rppd", 1.0, 3.75),
+    1: (20.0, "rhigh", 0.5, 2.4),
+    2: (20.0, "rhigh", 0.5, 2.4),
+    3: (23.0, "rhigh", 0.5, 2.4),
+    5: (25.8, "rppd", 1.0, 11.2),
+    8: (40.0, "rppd", 1.0, 3.75),
 }
 GAP = 5.0                 # before each stage, holds its risers
 EDGE = 3.0                # left of the first gap, holds the rail straps
@@ -24,7 +25,7 @@ STRIP_W = 0.3
 # MIM bottom plate from the riser at RISER_IN and their gate from RISER_GATE.
 RISER_IN = 1.0
 RISER_GATE = 3.5
-CHAINS = (("LIMN", "LOP", 1), ("LIMP", "LON", -1))
+CHAINS = (("LIMP", "LOP", 1), ("LIMN", "LON", -1))
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
@@ -216,7 +217,7 @@ for lim, lo, sign in CHAINS:
 # Substrate tap on the axis, rails joined at both ends
 tap = pcell("ptap1", w=f"{right_edge - 2 * EDGE:.2f}u", l="1.0u")
 place(tap, EDGE, -0.5, cell=top)
-label("Metal1", "VSS", EDGE + 0.1, -0.4, EDGE + 1.0, 0.4)
+label("Metal1", "VSS", EDGE + 0.3, -0.4, EDGE + 1.2, 0.4)
 label("Metal1", "VSSL", 0, VSSL_RAIL[0], 1.0, VSSL_RAIL[1])
 for xs in (1.0, right_edge - 1.0):
     rect("Metal2", xs - 0.4, -VSSL_RAIL[1], xs + 0.4, VSSL_RAIL[1], cell=top)
