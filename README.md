@@ -64,15 +64,27 @@ block's configuration.
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
 | quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
-| lo_chain | 163.4 x 134.9 um | 22,051 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
+| lo_chain | 186.9 x 134.9 um | 25,222 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
 
 The quad's four switches are split into two segments each, placed
 mirror-symmetric in one row so that every switch, and so each phase pair,
 is centred on the middle of the row. The RF and summing rails and the four
 gate tracks run the full width of the row, so each net of a pair has the
 same length. The LO chain is drawn once for LOP and mirrored below the axis
-for LON, with VSSL and the substrate tap shared on the axis. `make pictures`
+for LON, with VSSL and the substrate tap shared on the axis. Its eight stages
+do not invert, so the LOP half takes its input from LIMP. `make pictures`
 draws `doc/quad.png` and `doc/lo_chain.png`.
+
+The chain's edge bench, `signoff sim signoff/lo_chain.toml chain_edge` on
+the extracted chain and quad, gave these worst 10 to 90 % gate edges at
+2.68 GHz and the smaller plateau-to-plateau swing of LOP and LON.
+
+| Corner | Worst edge | Swing |
+|---|---|---|
+| tt | 113.9 ps | 2.78 V |
+| slow_cold | 115.7 ps | 2.72 V |
+| fast_hot | 113.6 ps | 2.75 V |
+| slow_cold at 90 C | 120.6 ps | 2.42 V |
 
 With both blocks put back from their extracted netlists and the other blocks
 as schematics, `signoff sim signoff/ilomix.toml mixer_2g0 --corner tt` gave a
