@@ -343,3 +343,13 @@ Via2 array of more than three rows and columns, and the kit needs 0.29 um
 between vias in such an array in one direction, not the 0.22 um of a short
 row. Fixed in the layout script, which widens the row pitch of every array
 larger than 3 x 3 to 0.29 um. The next run had no DRC error.
+
+Chain VSS pin off the tap metal
+-------------------------------
+
+The first drawing of the eight-stage chain had one DRC error of rule Pin.e
+(Metal1 must enclose its pin box). The ptap1 on the axis centres its
+contacts, so its Metal1 starts 0.105 um inside the tap at the new chain
+length, and the VSS pin box, drawn 0.1 um inside, stuck out by 5 nm. Fixed in
+the layout script, which draws the box 0.3 um inside the tap. The next
+``signoff run signoff/lo_chain.toml`` had no DRC error.
