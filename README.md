@@ -87,9 +87,18 @@ the extracted chain and quad, gave these worst 10 to 90 % gate edges at
 | slow_cold at 90 C | 120.6 ps | 2.42 V |
 
 With both blocks put back from their extracted netlists and the other blocks
-as schematics, `signoff sim signoff/ilomix.toml mixer_2g0 --corner tt` gave a
-conversion gain of 7.7 dB, a supply power of 243 mW and a worst LOP edge of
-131 ps at 1.98 GHz, in about 6 minutes of one core.
+as schematics, `signoff sim signoff/ilomix.toml mixer_2g7 --corner tt` on the
+eight-stage chain gave these figures with the LO at 2.68 GHz. The run took
+about 12 minutes while other runs shared the machine.
+
+| Figure | Value |
+|---|---|
+| Conversion gain at 2.7 GHz | 4.75 dB |
+| Input match | -15.1 dB |
+| Supply power | 301 mW |
+| Balun loss | 0.90 dB |
+| Worst LOP edge | 114 ps |
+| Overlap margin | 0.31 V |
 
 ## TIA and bias block
 
