@@ -1,7 +1,6 @@
 ilomix LO drive range and device stress
 * Three whole-mixer runs at LO -3, 0 and +6 dBm with the RF at its largest
-* input, and one at LO 0 dBm with a small RF tone for the compression. The RF
-* tone of -9 dBm has the peak of two tones of -15 dBm each. Every run starts
+* input. The RF tone of -9 dBm has the peak of two tones of -15 dBm each. Every run starts
 * from the operating point without LO, where each chain phase idles at
 * mid-span and every quad gate at VG0, so the first LO edges are in the stress
 * maxima.
@@ -56,16 +55,6 @@ foreach power -3 0 6
     set stress_limb = $&limb
   end
 end
-
-* Run a small RF tone at LO 0 dBm
-alterparam plo = 0
-alterparam prf = -25
-reset
-save v(ifp) v(ifn) v(rfsource)
-tran 10p 100n 0 4p
-let ifd = v(ifp) - v(ifn)
-let vs = v(rfsource)
-wrdata small_0dbm.txt ifd vs
 
 * Print the extremes
 echo "vce_max_v = $stress_vce"

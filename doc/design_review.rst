@@ -186,7 +186,7 @@ slow_cold, fast_hot) unless the row says otherwise.
        7.5 mA from the VCM reference, wider bleeders), and Rf near 150 ohm
        lowers the conversion gain toward +5 dB.
      - tia_twotone prints the intercept at two levels 6 dB apart and at
-       the maximum input (row tia_oip3_level_spread). lo_drive prints how
+       the maximum input (row tia_oip3_level_spread). mixer_2g0 prints how
        far the gain at the maximum input lies below the small-signal gain
        (row max_input_compression, at most 0.2 dB). ``make im3`` runs the
        whole mixer with two tones at tt and slow_cold, at -21 and -18 dBm a

@@ -1,4 +1,4 @@
-"""LO drive range and compression"""
+"""LO drive range"""
 import argparse
 
 from measure import MeasureError, main_guard, print_figures, progress, run_path, stem
@@ -10,8 +10,6 @@ SCRIPT = "post_lo_drive"
 def arguments(argv):
     parser = argparse.ArgumentParser(prog=f"python3 -m measure.{SCRIPT}")
     parser.add_argument("--gain", nargs="+", required=True, help="one mixer transient per LO power")
-    parser.add_argument("--small", help="a transient with a small RF tone, for the compression")
-    parser.add_argument("--large", help="the --gain file at the small run's LO power")
     parser.add_argument("--rf", type=float, required=True, help="RF tone, Hz")
     parser.add_argument("--lo", type=float, required=True, help="LO tone, Hz")
     parser.add_argument("--rs", type=float, default=50.0, help="RF source resistance, ohm")
@@ -25,10 +23,6 @@ def main(argv=None):
     args = arguments(argv)
     if len(args.gain) < 2:
         raise MeasureError("a gain spread needs at least two gain files")
-    if (args.small is None) != (args.large is None):
-        raise MeasureError("a compression needs both --small and --large")
-    if args.large is not None and args.large not in args.gain:
-        raise MeasureError(f"--large {args.large} is not one of the --gain files")
     progress(SCRIPT, f"gain window {args.t0 * 1e9:g} ns to {args.t1 * 1e9:g} ns")
 
     def gain(name):
@@ -47,12 +41,6 @@ def main(argv=None):
         gains[key] = gain(name)
     figures = [(f"gain_{key}_db", value) for key, value in gains.items()]
     figures.append(("gain_spread_db", max(gains.values()) - min(gains.values())))
-
-    # Compare the largest input with a small one
-    if args.small is not None:
-        small = gain(args.small)
-        figures.append(("gain_small_db", small))
-        figures.append(("gain_compression_db", small - gains[stem(args.large)]))
     print_figures(figures)
 
 

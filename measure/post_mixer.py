@@ -12,6 +12,7 @@ def arguments(argv):
     parser.add_argument("--rf", type=float, required=True, help="RF tone, Hz")
     parser.add_argument("--lo", type=float, required=True, help="LO tone, Hz")
     parser.add_argument("--file", default="mixer.txt")
+    parser.add_argument("--large", help="a second record at the largest RF input, for the compression")
     parser.add_argument("--rs", type=float, default=50.0, help="RF source resistance, ohm")
     parser.add_argument("--rl", type=float, default=400.0, help="differential IF load, ohm")
     parser.add_argument("--t0", type=float, default=50e-9, help="window start, s")
@@ -64,7 +65,17 @@ def main(argv=None):
     path = run_path(args.file)
     progress(SCRIPT, f"reading {path}, window {args.t0 * 1e9:g} ns to {args.t1 * 1e9:g} ns")
     wave = wavefile.read(path)
-    print_figures(figures(wave, args.rf, args.lo, args.t0, args.t1, args.rs, args.rl))
+    result = figures(wave, args.rf, args.lo, args.t0, args.t1, args.rs, args.rl)
+
+    # Compare the gain at the largest input with the small-signal gain
+    if args.large:
+        path = run_path(args.large)
+        progress(SCRIPT, f"reading {path}")
+        large = wavefile.read(path)
+        gain = conversion.gain_db(large.axis("time"), large.real("ifd"), large.real("vs"), args.rf, args.lo,
+                                  args.t0, args.t1, args.rs, args.rl)
+        result += [("gain_large_db", gain), ("gain_compression_db", result[0][1] - gain)]
+    print_figures(result)
 
 
 if __name__ == "__main__":

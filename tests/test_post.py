@@ -317,41 +317,37 @@ def test_settle_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_lo_drive_spread_and_compression(tmp_path, reverse):
-    gains = {"lo_m3dbm": 1.0, "lo_0dbm": 2.5, "lo_p6dbm": 1.8, "small": 2.9}
+def test_lo_drive_spread(tmp_path, reverse):
+    gains = {"lo_m3dbm": 1.0, "lo_0dbm": 2.5, "lo_p6dbm": 1.8}
     for name, gain in gains.items():
         wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
 
-    names = [f"{name}.txt" for name in gains if name != "small"]
+    names = [f"{name}.txt" for name in gains]
     if reverse:
         names.reverse()
-    result = figures(run("post_lo_drive", "--gain", *names, "--small", "small.txt", "--large", "lo_0dbm.txt",
-                         "--rf", "60e6", "--lo", "40e6", folder=tmp_path))
+    result = figures(run("post_lo_drive", "--gain", *names, "--rf", "60e6", "--lo", "40e6", folder=tmp_path))
     for name, gain in gains.items():
         assert result[f"gain_{name}_db"] == pytest.approx(gain, abs=0.1)
     assert result["gain_spread_db"] == pytest.approx(1.5, abs=0.05)
-    assert result["gain_compression_db"] == pytest.approx(0.4, abs=0.05)
 
 
-def test_lo_drive_expansion_is_negative(tmp_path):
-    for name, gain in (("low", 0.5), ("high", 0.2), ("small", 0.0)):
-        wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
-    result = figures(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt",
-                         "--large", "low.txt", "--rf", "60e6", "--lo", "40e6", folder=tmp_path))
-    assert result["gain_compression_db"] == pytest.approx(-0.5, abs=0.05)
+@pytest.mark.parametrize("small, large, expected", [(3.0, 2.6, 0.4), (2.6, 3.0, -0.4)])
+def test_mixer_compression(tmp_path, small, large, expected):
+    wavefile.write(tmp_path / "mixer.txt", mixer_columns(small, 60e6, 40e6, 0.2e-9))
+    wavefile.write(tmp_path / "large.txt", mixer_columns(large, 60e6, 40e6, 0.2e-9))
+    result = figures(run("post_mixer", "--rf", "60e6", "--lo", "40e6", "--large", "large.txt", folder=tmp_path))
+    assert result["conv_gain_db"] == pytest.approx(small, abs=0.05)
+    assert result["gain_large_db"] == pytest.approx(large, abs=0.05)
+    assert result["gain_compression_db"] == pytest.approx(expected, abs=0.05)
 
 
-def test_lo_drive_compression_needs_both_files(tmp_path):
-    failed(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt",
-               "--rf", "60e6", "--lo", "40e6", folder=tmp_path), "needs both --small and --large")
+def test_mixer_missing_large_record_fails(tmp_path):
+    wavefile.write(tmp_path / "mixer.txt", mixer_columns(3.0, 60e6, 40e6, 0.2e-9))
+    failed(run("post_mixer", "--rf", "60e6", "--lo", "40e6", "--large", "large.txt", folder=tmp_path),
+           "large.txt")
 
 
-def test_lo_drive_large_must_be_a_gain_file(tmp_path):
-    failed(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--small", "small.txt", "--large", "mid.txt",
-               "--rf", "60e6", "--lo", "40e6", folder=tmp_path), "is not one of the --gain files")
-
-
-def test_lo_drive_without_small_prints_gains_only(tmp_path):
+def test_lo_drive_two_files(tmp_path):
     for name, gain in (("low", 0.5), ("high", 0.2)):
         wavefile.write(tmp_path / f"{name}.txt", mixer_columns(gain, 60e6, 40e6, 0.2e-9))
     result = figures(run("post_lo_drive", "--gain", "low.txt", "high.txt", "--rf", "60e6", "--lo", "40e6",

@@ -1,0 +1,123 @@
+Crossing runs
+=============
+
+Before the corners count as closed, each block's shortest bench is run once
+at the crossings that the specification's ranges allow, outside CI. The CI
+corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
+HBT) and fast_hot (ff, 3.6 V, 90 C, bcs). A crossing keeps the process and
+passives of a CI corner and moves its temperature or supply with ``--at``.
+The skewed processes and the typical devices with extreme passives are
+corners of ``benches/long.toml``, which CI does not run. Every figure here
+comes from the schematic.
+
+You repeat a run with the command in its row, from the project root, for
+example ``signoff sim signoff/ilomix.toml lo_path --corner slow_cold --at
+temp=90 --samples 0``.
+
+LO path
+-------
+
+lo_path drives the LO amplifier, the limiter, the chain and the quad with the
+bias block from a 50 ohm source at -3 dBm. The gate edge and the overlap
+margin are taken at 2.68 GHz, the chain current at 1.98 GHz. The runs at the
+CI corners and at ss, 3.0 V, 90 C are of the final chain. The other
+crossings ran on the cut before it, whose first three stages had a 5.5 kohm
+self-bias in place of 8 kohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Gate edge
+     - Overlap margin
+     - Duty
+     - Chain current
+   * - ss, 3.0 V, 90 C
+     - ``--corner slow_cold --at temp=90``
+     - 119.5 ps
+     - 0.32 V
+     - 55.2 %
+     - 32.4 mA
+   * - ff, 3.0 V, 90 C
+     - ``--corner fast_hot --at vdd=3.0``
+     - 110.4 ps
+     - 0.39 V
+     - 52.6 %
+     - 38.2 mA
+   * - ff, 3.6 V, -40 C
+     - ``--corner fast_hot --at temp=-40``
+     - 82.6 ps
+     - 0.28 V
+     - 52.8 %
+     - 41.9 mA
+   * - sf, 3.3 V, 27 C
+     - plain ngspice with the kit's ``mos_sf`` libraries
+     - 104.2 ps
+     - 0.34 V
+     - 54.2 %
+     - 38.6 mA
+   * - fs, 3.3 V, 27 C
+     - plain ngspice with the kit's ``mos_fs`` libraries
+     - 110.4 ps
+     - 0.32 V
+     - 52.8 %
+     - 38.2 mA
+   * - tt, bcs passives
+     - plain ngspice with ``res_bcs`` and ``cap_bcs``
+     - 105.2 ps
+     - 0.34 V
+     - 53.0 %
+     - 38.5 mA
+   * - tt, wcs passives
+     - plain ngspice with ``res_wcs`` and ``cap_wcs``
+     - 107.9 ps
+     - 0.32 V
+     - 53.8 %
+     - 38.4 mA
+
+The rows lo_gate_edge_2g7_ss_hot and lo_overlap_2g7_ss_hot keep the case at
+ss, 3.0 V, 90 C in CI, where the first chain stopped toggling. At that
+crossing the edges at 0.68 and 1.98 GHz are 166 ps and 153 ps, because the
+rising edge creeps near the rail; the 140 ps limit is stated at 2.68 GHz.
+The sf, fs and passive runs used the lo_path deck with the kit's corner
+libraries from a scratch folder, before those corners were added to
+``benches/long.toml``.
+
+LO amplifier
+------------
+
+lo_amp_loop drives the LO amplifier into the limiter at 0.68 and 2.68 GHz
+and -3, 0 and +6 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Phase margin
+     - Input resistance
+     - Smallest gain-device VCE
+     - Largest npn13G2 VCE
+   * - ss, 3.0 V, 90 C
+     - ``--corner slow_cold --at temp=90``
+     - 67.3 deg
+     - 56.2 to 58.7 ohm
+     - 0.097 V
+     - 1.45 V
+   * - ff, 3.0 V, 90 C
+     - ``--corner fast_hot --at vdd=3.0``
+     - 57.9 deg
+     -
+     - 0.075 V
+     - 1.44 V
+   * - ff, 3.6 V, -40 C
+     - ``--corner fast_hot --at temp=-40``
+     - 47.7 deg
+     - 41.7 to 42.7 ohm
+     - 0.091 V
+     - 1.52 V
+
+The gain device saturates at +6 dBm at every crossing, as it does at the CI
+corners. That case is open on ``signoff/pending`` (lo_amp_saturation).
+lo_amp_loop has not been run at sf, fs or with extreme passives.
