@@ -13,6 +13,11 @@ TIA two-tone intercept at 20 and 21 MHz
 .param prf = -23
 .param tone = '0.75*2/3.14159265*sqrt(8*50*1e-3*pow(10, prf/10))/2'
 
+* Tighten the tolerances
+* At reltol 1e-4 the IM3 of the lower level sat on a numerical error near
+* -120 dBm and moved the two intercepts 1 dB apart at tt.
+.options reltol=1e-6 abstol=1e-14 vntol=1e-8
+
 Vdd vdd 0 {vdd}
 
 * two-tone source

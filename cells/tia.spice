@@ -76,10 +76,10 @@ XMFP IFP VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37 ; 7.5 mA in 37 fingers of 
 XMFN IFN VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37
 
 * feedback
-XRFP SUMP FBP VSS rppd w=8u l=4.3u ; near 150 ohm for +5 dB of conversion gain
-XRFN SUMN FBN VSS rppd w=8u l=4.3u
-XCFP SUMP FBP cap_cmim w=35u l=35u ; 1.84 pF, feedback pole near 580 MHz
-XCFN SUMN FBN cap_cmim w=35u l=35u
+XRFP SUMP FBP VSS rppd w=8u l=4u ; near 140 ohm for +4.5 dB of conversion gain
+XRFN SUMN FBN VSS rppd w=8u l=4u
+XCFP SUMP FBP cap_cmim w=36u l=36u ; 1.95 pF, feedback pole near 580 MHz
+XCFN SUMN FBN cap_cmim w=36u l=36u
 
 * summing node shunts
 XCVP SUMP VSS cap_cmim w=80u l=80u ; 9.6 pF, shorts up-converted RF with the switch resistance

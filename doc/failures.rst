@@ -200,10 +200,16 @@ settle in 0.40 us.
 Bias loops at 3.2 V and slow_cold
 ---------------------------------
 
-The bias_loop bench converges at slow_cold at 3.0, 3.05 and 3.1 V and at tt
-and fast_hot, but at slow_cold with a 3.2 V supply neither the typical nor the
-slow_cold node sets, nor more gmin and source steps, reach an operating point,
-and the transient operating point fails. Fix still open.
+The bias_loop bench once found no operating point at slow_cold with a 3.2 V
+supply, from either node set, with more gmin and source steps, or from the
+transient operating point. With the current cells, where the quad is
+simulated from its extracted netlist, the same bench and node sets converge
+there and give a smallest margin of 58.1 deg (`signoff sim
+signoff/ilomix.toml bias_loop --corner slow_cold --at vdd=3.2`). The row is
+judged at slow_cold only. At tt with a 3.1 V supply, which no row uses, the
+slow_cold node sets still fail and the transient operating point ran for more
+than three minutes before it was stopped. Fix still open for that case: node
+sets chosen by corner as well as by supply.
 
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
@@ -216,6 +222,45 @@ its budget of 26 mA. The collector loads were then doubled to about 1.3 kohm,
 so they carry an eighth of the collector current and the open-loop gain at
 20 MHz rises, which brought the two intercept levels at tt from 1.0 dB to
 0.7 dB apart.
+
+Intercept spread at slow_cold
+-----------------------------
+
+The tia_oip3_level_spread row compares the TIA OIP3 at two tones of -23 and of
+-17 dBm. It read 1.40 dB at slow_cold and 0.71 dB at tt. Three attempts on
+the circuit and the diagnostic runs between them follow, all with `signoff sim
+signoff/ilomix.toml tia_twotone` on the schematic of the TIA and bias block.
+
+Attempt 1 raised the follower sinks from 6 to 7.5 mA and doubled the
+collector loads. It is described under "Follower current and the intercept at
+the maximum input" and left the spread at 1.40 dB at slow_cold.
+
+Attempt 2 drove each follower sink gate from the opposite output through
+0.6 pF, with a 78 kohm rhigh bias from VSINK, so a sink draws more while its
+own output falls. At slow_cold the smallest follower current rose from 1.3 to
+3.6 mA and the OIP3 from +30.8 to +32.4 dBm, but the spread only fell to
+1.19 dB, and at tt it rose to 1.44 dB. tia_overload then gave 1.62 V of VCE at
+tt and 1.71 V at slow_cold, against 1.6 V, because the sink that pulls harder
+drives the output further at the overload. Not taken.
+
+Removing the diode pairs across the followers left the spread at tt at
+1.43 dB, and removing the NMOS collector clamp raised it to 1.81 dB, so
+neither clamp causes it. With reltol 1e-6, abstol 1e-14 and vntol 1e-8 the
+lower-level IM3 at tt moved from -121.8 to -119.6 dBm while the higher-level
+one stayed at -100.9 dBm, and the spread fell to 0.37 dB. The cause was
+mostly numerical: at reltol 1e-4 the lower-level product sits on a
+simulator error near -120 dBm. Fix: tia_twotone sets those tolerances. On the
+circuit of attempt 1 it then gives 0.49 dB at tt and 1.03 dB at slow_cold,
+where the lower-level product is at -110 dBm, well above that error.
+
+Attempt 3 lowered Rf from about 150 to about 140 ohm (L from 4.3 to 4 um) and
+raised Cf to keep the feedback pole, which lowers the output swing at the
+maximum input by 0.6 dB. At slow_cold the spread is
+then 0.89 dB, the OIP3 +31.0 dBm and the smallest follower current 1.47 mA,
+and tia_overload gives at most 1.53 V of VCE there. The margin to the 1 dB
+row is small at cold, where the follower current still swings deeply at the
+higher level. A follower stage that modulates less without raising the
+overload swing is still open.
 
 Bleeders out of saturation at slow_cold
 ---------------------------------------

@@ -33,7 +33,7 @@ operating point did not converge then; `signoff/pending` lists those rows.
 | Conversion gain, 2.0 GHz | mixer_2g0 | 5.3 dB | 6.7 dB | at least 0 dB |
 | Conversion gain, 2.7 GHz | mixer_2g7 | 7.0 dB | 8.7 dB | at least 0 dB |
 | Gain change, LO -3 to +6 dBm | lo_drive | 0.04 dB | 0.01 dB | at most 0.5 dB |
-| TIA OIP3 (fast_hot +34.8 dBm) | tia_twotone | +33.8 dBm | +30.8 dBm | at least +20 dBm |
+| TIA OIP3 (fast_hot +34.5 dBm) | tia_twotone | +33.7 dBm | +31.0 dBm | at least +20 dBm |
 | TIA loop phase margin (fast_hot 91 deg) | tia_loop | 92 deg | 93 deg | at least 55 deg |
 | LO amplifier loop phase margin (fast_hot 53 deg) | lo_amp_loop | 56 deg | 57 deg | at least 45 deg |
 | Bias start-up, 1 us and 100 us ramps (fast_hot 0.43 us) | startup | 0.71 us | 5.0 us | at most 10 us |
@@ -81,7 +81,7 @@ conversion gain of 7.7 dB, a supply power of 243 mW and a worst LOP edge of
 
 ## TIA and bias block
 
-The TIA converts with about +5 dB at 2.0 GHz (Rf near 150 ohm). Its cascode
+The TIA converts with about +4.5 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
 base and its follower-cascode base are driven by two-stage buffers with PMOS
 outputs, so no bias line that carries base current is a high-impedance node,
 and the follower-cascode base reaches VDD at 3.0 V and -40 C. The tail (16 mA)
@@ -93,19 +93,23 @@ clips there, and no device exceeds its limit.
 
 The figures below come from the schematic, from `signoff sim` of each bench
 at each corner with no mismatch samples. The intercept levels are two tones
-of -23 and -17 dBm at the RF port, and the headroom figures are taken at the
-maximum input.
+of -23 and -17 dBm at the RF port, simulated with reltol 1e-6, and the
+headroom figures are taken at the maximum input. The tia_overload and
+tia_loop figures at fast_hot and the bias_loop figures at tt and fast_hot
+come from the cut with Rf near 150 ohm and were not rerun.
+
+The intercept spread at slow_cold meets its row with little margin.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|---|
-| TIA OIP3, worse level | tia_twotone | +33.8 dBm | +30.8 dBm | +34.8 dBm | at least +20 dBm |
-| Intercept spread, 6 dB apart | tia_twotone | 0.71 dB | 1.40 dB (unmet) | 0.28 dB | at most 1 dB |
-| Smallest TIA npn13G2 VCE, maximum input | tia_twotone | 0.44 V | 0.42 V | 0.44 V | at least 0.3 V |
-| Smallest follower current, maximum input | tia_twotone | 2.8 mA | 1.3 mA | 4.4 mA | at least 0.5 mA |
+| TIA OIP3, worse level | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
+| Intercept spread, 6 dB apart | tia_twotone | 0.44 dB | 0.89 dB | 0.30 dB | at most 1 dB |
+| Smallest TIA npn13G2 VCE, maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V |
+| Smallest follower current, maximum input | tia_twotone | 3.0 mA | 1.5 mA | 4.6 mA | at least 0.5 mA |
 | DC current per switch | tia_twotone | 0.014 mA | 0.042 mA | 0.014 mA | at most 1 mA |
 | Largest npn13G2 VCE, absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.53 V | at most 1.6 V |
 | Largest sg13_hv gate voltage, absolute maximum input | tia_overload | 2.37 V | 2.39 V | 2.62 V | at most 3.3 V |
-| TIA loop phase margin | tia_loop | 92 deg | 93 deg | 91 deg | at least 55 deg |
+| TIA loop phase margin | tia_loop | 91 deg | 91 deg | 91 deg | at least 55 deg |
 | TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB |
 | Smallest bias loop phase margin | bias_loop | 58 deg | 58 deg | 58 deg | at least 45 deg |
 | Start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
