@@ -211,6 +211,14 @@ slow_cold node sets still fail and the transient operating point ran for more
 than three minutes before it was stopped. Fix still open for that case: node
 sets chosen by corner as well as by supply.
 
+Overload at ff, 3.6 V and -40 C
+-------------------------------
+
+At the crossing of ff, 3.6 V and -40 C (`signoff sim signoff/ilomix.toml
+tia_overload --corner fast_hot --at temp=-40`), two tones of -5 dBm give a
+largest npn13G2 VCE of 1.615 V, above the 1.6 V limit, while the CI corners
+give at most 1.55 V. The device has not been traced yet. Fix still open.
+
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
 

@@ -94,9 +94,9 @@ clips there, and no device exceeds its limit.
 The figures below come from the schematic, from `signoff sim` of each bench
 at each corner with no mismatch samples. The intercept levels are two tones
 of -23 and -17 dBm at the RF port, simulated with reltol 1e-6, and the
-headroom figures are taken at the maximum input. The tia_overload and
-tia_loop figures at fast_hot and the bias_loop figures at tt and fast_hot
-come from the cut with Rf near 150 ohm and were not rerun.
+headroom figures are taken at the maximum input. The tia_overload figures at
+fast_hot and the bias_loop figures at tt and fast_hot come from the cut with
+Rf near 150 ohm and were not rerun.
 
 The intercept spread at slow_cold meets its row with little margin.
 
@@ -108,8 +108,8 @@ The intercept spread at slow_cold meets its row with little margin.
 | Smallest follower current, maximum input | tia_twotone | 3.0 mA | 1.5 mA | 4.6 mA | at least 0.5 mA |
 | DC current per switch | tia_twotone | 0.014 mA | 0.042 mA | 0.014 mA | at most 1 mA |
 | Largest npn13G2 VCE, absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.53 V | at most 1.6 V |
-| Largest sg13_hv gate voltage, absolute maximum input | tia_overload | 2.37 V | 2.39 V | 2.62 V | at most 3.3 V |
-| TIA loop phase margin | tia_loop | 91 deg | 91 deg | 91 deg | at least 55 deg |
+| Largest sg13_hv gate voltage, absolute maximum input | tia_overload | 2.37 V | 2.38 V | 2.62 V | at most 3.3 V |
+| TIA loop phase margin | tia_loop | 91 deg | 91 deg | 90 deg | at least 55 deg |
 | TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB |
 | Smallest bias loop phase margin | bias_loop | 58 deg | 58 deg | 58 deg | at least 45 deg |
 | Start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
