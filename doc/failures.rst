@@ -219,6 +219,16 @@ tia_overload --corner fast_hot --at temp=-40`), two tones of -5 dBm give a
 largest npn13G2 VCE of 1.615 V, above the 1.6 V limit, while the CI corners
 give at most 1.55 V. The device has not been traced yet. Fix still open.
 
+Two-tone operating point at ff, 3.6 V and -40 C
+-----------------------------------------------
+
+At the same crossing tia_twotone finds no operating point (gmin and source
+stepping and the transient operating point fail), while tia_overload, which
+has the same circuit and node sets but the usual tolerances, converges. The
+tightened tolerances of tia_twotone are the likely trigger, which has not
+been checked. Fix still open: node sets for the cold fast case, or the
+operating point at the usual tolerances before the intercept runs.
+
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
 
