@@ -76,7 +76,7 @@ XMFP IFP VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37 ; 7.5 mA in 37 fingers of 
 XMFN IFN VSINK VSS VSS sg13_hv_nmos w=740u l=1u ng=37
 
 * feedback
-XRFP SUMP FBP VSS rppd w=8u l=4u ; near 140 ohm for +4.5 dB of conversion gain
+XRFP SUMP FBP VSS rppd w=8u l=4u ; near 140 ohm, 0.6 dB less gain than 150 ohm for the intercept spread at cold
 XRFN SUMN FBN VSS rppd w=8u l=4u
 XCFP SUMP FBP cap_cmim w=36u l=36u ; 1.95 pF, feedback pole near 580 MHz
 XCFN SUMN FBN cap_cmim w=36u l=36u

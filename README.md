@@ -81,9 +81,10 @@ conversion gain of 7.7 dB, a supply power of 243 mW and a worst LOP edge of
 
 ## TIA and bias block
 
-The TIA converts with about +4.5 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
-base and its follower-cascode base are driven by two-stage buffers with PMOS
-outputs, so no bias line that carries base current is a high-impedance node,
+Rf is near 140 ohm. mixer_2g0 has not been run since Rf was lowered from
+near 150 ohm, and tia_twotone puts the TIA output 0.6 dB lower than before at
+tt and slow_cold. The TIA's cascode base and its follower-cascode base are
+driven by two-stage buffers with PMOS outputs, so no bias line that carries base current is a high-impedance node,
 and the follower-cascode base reaches VDD at 3.0 V and -40 C. The tail (16 mA)
 and the follower sinks (7.5 mA each) run from a reference derived from VCM.
 NMOS diodes across the collectors and two diodes across each follower hold
