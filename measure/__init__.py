@@ -28,6 +28,21 @@ def stem(path):
     return name
 
 
+def read_runs(script, names):
+    """Read run files into a dict keyed by file name, refusing two files of one name."""
+    from measure import wavefile
+
+    waves = {}
+    for name in names:
+        key = stem(name)
+        if key in waves:
+            raise MeasureError(f"two files share the name {key}")
+        path = run_path(name)
+        progress(script, f"reading {path}")
+        waves[key] = wavefile.read(path)
+    return waves
+
+
 def progress(script, text):
     print(f"{script}: {text}", file=sys.stderr)
 

@@ -1,8 +1,8 @@
 """LO drive range"""
 import argparse
 
-from measure import MeasureError, main_guard, print_figures, progress, run_path, stem
-from measure import conversion, wavefile
+from measure import MeasureError, main_guard, print_figures, progress, read_runs
+from measure import conversion
 
 SCRIPT = "post_lo_drive"
 
@@ -25,20 +25,10 @@ def main(argv=None):
         raise MeasureError("a gain spread needs at least two gain files")
     progress(SCRIPT, f"gain window {args.t0 * 1e9:g} ns to {args.t1 * 1e9:g} ns")
 
-    def gain(name):
-        path = run_path(name)
-        progress(SCRIPT, f"reading {path}")
-        wave = wavefile.read(path)
-        return conversion.gain_db(wave.axis("time"), wave.real("ifd"), wave.real("vs"),
-                                  args.rf, args.lo, args.t0, args.t1, args.rs, args.rl)
-
     # Measure gain at each LO power
-    gains = {}
-    for name in args.gain:
-        key = stem(name)
-        if key in gains:
-            raise MeasureError(f"two gain files share the name {key}")
-        gains[key] = gain(name)
+    gains = {key: conversion.gain_db(wave.axis("time"), wave.real("ifd"), wave.real("vs"), args.rf, args.lo,
+                                     args.t0, args.t1, args.rs, args.rl)
+             for key, wave in read_runs(SCRIPT, args.gain).items()}
     figures = [(f"gain_{key}_db", value) for key, value in gains.items()]
     figures.append(("gain_spread_db", max(gains.values()) - min(gains.values())))
     print_figures(figures)

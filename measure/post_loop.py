@@ -1,8 +1,8 @@
 """Loop phase margins"""
 import argparse
 
-from measure import MeasureError, main_guard, print_figures, progress, run_path, stem
-from measure import loop, wavefile
+from measure import MeasureError, main_guard, print_figures, progress, read_runs
+from measure import loop
 
 SCRIPT = "post_loop"
 
@@ -16,13 +16,7 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(argv)
     loops = {}
-    for name in args.files:
-        key = stem(name)
-        if key in loops:
-            raise MeasureError(f"two sweeps share the name {key}")
-        path = run_path(name)
-        progress(SCRIPT, f"reading {path}")
-        wave = wavefile.read(path)
+    for key, wave in read_runs(SCRIPT, args.files).items():
         loops[key] = loop.assess(wave.axis("frequency"), wave.complex("lg"))
         if loops[key]["crosses"]:
             progress(SCRIPT, f"{key}: {loops[key]['margin']:.2f} deg at {loops[key]['unity'] / 1e9:.4g} GHz")

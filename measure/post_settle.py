@@ -1,8 +1,8 @@
 """Bias start-up settling"""
 import argparse
 
-from measure import MeasureError, main_guard, print_figures, progress, run_path, stem
-from measure import settle, wavefile
+from measure import main_guard, print_figures, progress, read_runs
+from measure import settle
 
 SCRIPT = "post_settle"
 
@@ -16,13 +16,7 @@ def arguments(argv):
 def main(argv=None):
     args = arguments(argv)
     times = {}
-    for name in args.files:
-        key = stem(name)
-        if key in times:
-            raise MeasureError(f"two transients share the name {key}")
-        path = run_path(name)
-        progress(SCRIPT, f"reading {path}")
-        wave = wavefile.read(path)
+    for key, wave in read_runs(SCRIPT, args.files).items():
         time = wave.axis("time")
         currents = {column: wave.real(column) for column in wave.names() if column.startswith("ib_")}
         progress(SCRIPT, f"judging {', '.join(currents) or 'no currents'} against vdd")

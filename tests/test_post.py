@@ -251,6 +251,11 @@ def test_loop_takes_smallest_margin(tmp_path, order):
     assert result["unity_gain_loop_wide_ghz"] == pytest.approx(0.910, rel=0.01)
 
 
+def test_loop_same_file_twice_fails(tmp_path):
+    shutil.copy(CASES / "loop_wide.txt", tmp_path / "loop_wide.txt")
+    failed(run("post_loop", "loop_wide.txt", "loop_wide.txt", folder=tmp_path), "two files share the name loop_wide")
+
+
 def test_loop_without_crossing_fails(tmp_path):
     frequency = np.logspace(3, 6, 31)
     wavefile.write(tmp_path / "slow.txt", {"frequency": frequency, "lg": 1000 / (1 + 1j * frequency / 1e6)})
