@@ -19,7 +19,7 @@ Rlo losource lo 50
 Xamp lo loa loa vdd 0 lo_amp
 Xlim loa limp limn vdd 0 limiter
 Xchain limp limn lop lon vddchain vssl 0 lo_chain
-Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl bias
+Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
 
 * Quad between the balun and the TIA input network
 * The TIA stands in as its summing-node network (Cv, Cf to a quiet output, Rf to
