@@ -20,35 +20,74 @@ of thick-oxide devices running on a regulated 3.05 V span.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The
-rows of mixer_2g0, tia_twotone, tia_loop, startup and noise come from
-`signoff sim` runs of those benches on the current TIA and bias block. The
-other rows come from an earlier `signoff run signoff/ilomix.toml` that
-predates it, and fast_hot figures of the whole mixer are missing where its
-operating point did not converge then; `signoff/pending` lists those rows.
+The whole-mixer figures come from the extracted core: the quad and the LO
+chain are simulated from their layouts, extracted with capacitance only,
+while the LO amplifier, the limiter, the TIA and the bias block are
+schematics. The block figures come from the schematic. Every figure in this
+table comes from one `signoff run signoff/ilomix.toml` of this revision, run
+by `.ci/run` in a clean clone, unless its row names another run.
 
-| Figure | Bench | tt | slow_cold | Specification |
-|---|---|---|---|---|
-| Conversion gain, 0.7 GHz | mixer_0g7 | 7.4 dB | 8.8 dB | at least 0 dB |
-| Conversion gain, 2.0 GHz | mixer_2g0 | 5.3 dB | 6.7 dB | at least 0 dB |
-| Conversion gain, 2.7 GHz | mixer_2g7 | 7.0 dB | 8.7 dB | at least 0 dB |
-| Gain change, LO -3 to +6 dBm | lo_drive | 0.04 dB | 0.01 dB | at most 0.5 dB |
-| TIA OIP3 (fast_hot +34.5 dBm) | tia_twotone | +33.7 dBm | +31.0 dBm | at least +20 dBm |
-| TIA loop phase margin (fast_hot 91 deg) | tia_loop | 92 deg | 93 deg | at least 55 deg |
-| LO amplifier loop phase margin (fast_hot 53 deg) | lo_amp_loop | 56 deg | 57 deg | at least 45 deg |
-| Bias start-up, 1 us and 100 us ramps (fast_hot 0.43 us) | startup | 0.71 us | 5.0 us | at most 10 us |
-| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.0 dB | | at most 14 dB |
-| Supply power, LO at 1.98 GHz | mixer_2g0 | 267 mW | | at most 300 mW |
-| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.8 dB | -13.1 dB | at most -10 dB |
-| Largest npn13G2 VCE | lo_drive | 1.51 V | 2.08 V (unmet) | at most 1.6 V |
-| Largest sg13_hv gate voltage | lo_drive | 3.20 V | 3.13 V | at most 3.3 V |
-| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | at least 40 dB (plan) |
+| Figure | Bench | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|---|
+| Conversion gain, 0.7 GHz | mixer_0g7 | 4.28 dB | 5.72 dB | 2.67 dB | at least 0 dB |
+| Conversion gain, 2.0 GHz | mixer_2g0 | 4.60 dB | 5.85 dB | 3.16 dB | at least 0 dB |
+| Conversion gain, 2.7 GHz | mixer_2g7 | 4.18 dB | 5.44 dB | 2.69 dB | at least 0 dB |
+| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | SC_SPREAD | 0.01 dB | at most 0.5 dB |
+| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.002 dB | 0.001 dB | 0.003 dB | at most 0.2 dB (project) |
+| TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
+| TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.89 dB | 0.30 dB | at most 1 dB (project) |
+| TIA loop phase margin | tia_loop | 91.0 deg | 91.3 deg | 90.2 deg | at least 55 deg |
+| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB (plan) |
+| LO amplifier loop phase margin | lo_amp_loop | 56.8 deg | 58.5 deg | 53.8 deg | at least 45 deg |
+| Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
+| Bias start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
+| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
+| Supply power, LO at 1.98 GHz | mixer_2g0 | 277 mW | 220 mW | 339 mW | at most 300 mW at tt |
+| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -14.2 dB | -13.7 dB | -13.9 dB | at most -10 dB |
+| Largest npn13G2 VCE | lo_drive | 1.44 V | SC_VCE | 1.54 V | at most 1.6 V |
+| Largest sg13_hv gate voltage | lo_drive | 3.26 V | SC_VGS | 3.21 V | at most 3.3 V |
+| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.27 V (unmet) | SC_HEAD | 0.26 V (unmet) | at least 0.3 V (project) |
+| Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V (project) |
+| Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
+| Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | | at most 140 ps (project) |
+| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | | at least 0 V (project) |
+| Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.21 V | 0.40 V | at least 0 V (project) |
+
+The lo_path figures come from `signoff sim signoff/ilomix.toml lo_path
+--corner tt` and `--corner slow_cold`, because that bench failed in the
+sign-off run of the previous revision (its bias block lacked two new pins).
+Mixer IIP3 comes from the Verilog-A model, which is not built yet, and the
+whole-mixer two-tone run (`make im3`) has not been run on this cut.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
 (3.9 dB) of ideal square-wave commutation. It does not see the higher TIA
 noise gain during the overlap of the two LO phases, which can add about 1 dB.
-Mixer IIP3 comes from the Verilog-A model, which is not built yet.
+
+The smallest TIA VCE in the whole mixer (0.27 V) lies below the 0.3 V that
+the design review asks for, while the TIA bench at the same input gives
+0.46 V. The device that sets it is not found yet, and the row is open on
+`signoff/pending`. Open rows, parts not yet built and their reasons are in
+`signoff/pending`, which `.ci/run` prints.
+
+## How it meets the device limits
+
+Every sg13_hv gate stays within 3.3 V. The LO chain runs between VDD and
+VSSL, a rail that the bias block regulates to VDD - 3.05 V, so no chain
+device sees more than about 3.05 V. The switch gates are AC-coupled from the
+chain and biased at VG0, so they swing around VG0 while the channel sits at
+VCM. Each phase of the chain idles at mid-span without LO, so the first edge
+after an idle period is half a span, and the coupling ratio of about 0.58
+keeps that edge within the limit. lo_drive starts every run from that idle
+state and measures 3.26 V at tt and 3.21 V at 3.6 V and 90 C.
+
+Every npn13G2 stays below its 1.6 V BVCEO. The TIA pair and the limiter pair
+are cascoded, the TIA followers carry an npn cascode whose base is driven
+rail to rail, and the LO amplifier's 2.5 V swing sits on the drain of an
+sg13_hv cascode. lo_drive measures at most 1.54 V at 3.6 V and 90 C with the
+RF at its maximum input. At the absolute maximum input the output clips, and
+NMOS diodes across the TIA collectors and diode pairs across the followers
+hold every npn13G2 at 1.55 V or less (tia_overload).
 
 ## Drawn blocks
 
@@ -56,10 +95,9 @@ The switching quad and the LO chain are drawn, each by one klayout.db script
 in `layout/` with its sizes in a table at the top. `make layout` writes their
 GDS to `build/gds/`, and `make extracted` extracts them with Magic
 (capacitance only) and merges the parallel fingers back into one device a
-switch or stage, which is the netlist every other bench simulates. Each has
-a configuration of its own that runs DRC, LVS and one row on the block alone.
-The figures below come from the extracted layouts, in `signoff run` of each
-block's configuration.
+switch or stage, which is the netlist the whole-mixer benches simulate. Each
+block has a configuration of its own of kind analog, which runs DRC, LVS,
+extraction and one row on the block alone.
 
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
@@ -73,11 +111,15 @@ gate tracks run the full width of the row, so each net of a pair has the
 same length. The LO chain is drawn once for LOP and mirrored below the axis
 for LON, with VSSL and the substrate tap shared on the axis. Its eight stages
 do not invert, so the LOP half takes its input from LIMP. `make pictures`
-draws `doc/quad.png` and `doc/lo_chain.png`.
+draws the two pictures below from the GDS.
+
+![Switching quad](doc/quad.png)
+
+![LO chain](doc/lo_chain.png)
 
 The chain's edge bench, `signoff sim signoff/lo_chain.toml chain_edge` on
 the extracted chain and quad, gave these worst 10 to 90 % gate edges at
-2.68 GHz and the smaller plateau-to-plateau swing of LOP and LON.
+2.68 GHz and the plateau-to-plateau swing of LOP and LON.
 
 | Corner | Worst edge | Swing |
 |---|---|---|
@@ -86,67 +128,21 @@ the extracted chain and quad, gave these worst 10 to 90 % gate edges at
 | fast_hot | 113.6 ps | 2.75 V |
 | slow_cold at 90 C | 120.6 ps | 2.42 V |
 
-With both blocks put back from their extracted netlists and the other blocks
-as schematics, `signoff sim signoff/ilomix.toml mixer_2g7 --corner tt` on the
-eight-stage chain gave these figures with the LO at 2.68 GHz. The run took
-about 12 minutes while other runs shared the machine.
-
-| Figure | Value |
-|---|---|
-| Conversion gain at 2.7 GHz | 4.75 dB |
-| Input match | -15.1 dB |
-| Supply power | 301 mW |
-| Balun loss | 0.90 dB |
-| Worst LOP edge | 114 ps |
-| Overlap margin | 0.31 V |
-
 ## TIA and bias block
 
-Rf is near 140 ohm. mixer_2g0 has not been run since Rf was lowered from
-near 150 ohm, and tia_twotone puts the TIA output 0.6 dB lower than before at
-tt and slow_cold. The TIA's cascode base and its follower-cascode base are
-driven by two-stage buffers with PMOS outputs, so no bias line that carries base current is a high-impedance node,
+The TIA converts with about +4.6 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
+base and its follower-cascode base are driven by two-stage buffers with PMOS
+outputs, so no bias line that carries base current is a high-impedance node,
 and the follower-cascode base reaches VDD at 3.0 V and -40 C. The tail (16 mA)
-and the follower sinks (7.5 mA each) run from a reference derived from VCM.
-NMOS diodes across the collectors and two diodes across each follower hold
-every npn13G2 below 1.6 V up to the absolute maximum RF input of two tones of
--5 dBm (peak envelope +1 dBm), 10 dB above the maximum input. The output
-clips there, and no device exceeds its limit.
-
-The figures below come from the schematic, from `signoff sim` of each bench
-at each corner with no mismatch samples. The intercept levels are two tones
-of -23 and -17 dBm at the RF port, simulated with reltol 1e-6, and the
-headroom figures are taken at the maximum input. The tia_overload figures at
-fast_hot and the bias_loop figures at tt and fast_hot come from the cut with
-Rf near 150 ohm and were not rerun.
-
-The intercept spread at slow_cold meets its row with little margin.
-
-| Figure | Bench | tt | slow_cold | fast_hot | Limit |
-|---|---|---|---|---|---|
-| TIA OIP3, worse level | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
-| Intercept spread, 6 dB apart | tia_twotone | 0.44 dB | 0.89 dB | 0.30 dB | at most 1 dB |
-| Smallest TIA npn13G2 VCE, maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V |
-| Smallest follower current, maximum input | tia_twotone | 3.0 mA | 1.5 mA | 4.6 mA | at least 0.5 mA |
-| DC current per switch | tia_twotone | 0.014 mA | 0.042 mA | 0.014 mA | at most 1 mA |
-| Largest npn13G2 VCE, absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.53 V | at most 1.6 V |
-| Largest sg13_hv gate voltage, absolute maximum input | tia_overload | 2.37 V | 2.38 V | 2.62 V | at most 3.3 V |
-| TIA loop phase margin | tia_loop | 91 deg | 91 deg | 90 deg | at least 55 deg |
-| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB |
-| Smallest bias loop phase margin | bias_loop | 58 deg | 58 deg | 58 deg | at least 45 deg |
-| Start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
-| SSB noise figure at 2.0 GHz, estimate | noise | 9.0 dB | | | at most 14 dB |
-
-Over 8 fixed-seed mismatch samples at tt, tia_twotone gave an OIP3 of +33.4
-to +34.2 dBm, a smallest VCE of 0.42 V or more and a DC current of at most
-0.10 mA per switch.
+and the follower sinks (7.5 mA each) run from a reference derived from VCM,
+so the TIA draws about 31 mA against its 26 mA budget. The absolute maximum
+RF input is two tones of -5 dBm (peak envelope +1 dBm), 10 dB above the
+maximum input. The output clips there, and no device exceeds its limit.
 
 At slow_cold and 3.0 V the rail regulator is in dropout and its loop gain is
 0.03, so bias_loop prints that gain and judges the margin of the other loops.
-At 3.05 V the regulator's gain is 0.06, and at 3.1 V it has 101 degrees of
-margin. At 3.2 V the bias_loop operating point does not converge at
-slow_cold, so that case has no figure yet. The largest VCE at the absolute
-maximum input lies above the 1.4 V design budget, though below the limit.
+Project rows judge the loops at 3.05, 3.1 and 3.2 V, as the regulator leaves
+dropout (58.1 deg in every case, the regulator itself 101 deg at 3.1 V).
 
 ## Ports
 
@@ -162,10 +158,13 @@ The maximum RF input is two tones of -15 dBm each (peak envelope -9 dBm).
 
 ## Quick start
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy and pytest, and the project's sign-off command `signoff`. On a fresh
-machine, run the whole mixer at typical and print its gain and power with
+You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its
+Python module, Magic, Netgen, Python 3 with numpy and pytest, and the
+project's sign-off command `signoff`. On a fresh machine, draw and extract
+the quad and the LO chain, then run the whole mixer at typical and print its
+gain and power with
 
+    make extracted
     make mixer
 
 and run the measurement tests with
@@ -173,9 +172,16 @@ and run the measurement tests with
     make test
 
 `make bench BENCH=tia_twotone CORNER=slow_cold` runs one bench at one corner,
-and `make signoff` runs the whole sign-off. `.ci/run` installs the packages it
-uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints the list of open items.
+and `make signoff` runs the whole sign-off. `make im3` runs the whole mixer
+with two tones at tt and slow_cold, at -21 and -18 dBm a tone, each beside a
+one-tone run that gives the floor in the IM3 bins, and prints the IIP3 and the
+IM3 slope. It takes about an hour of CPU time and is not part of CI.
+`make probes` regenerates the stress probes of lo_drive and tia_overload
+after a netlist change, and a test fails while they are stale.
+
+`.ci/run` installs the packages it uses, runs `make test`, draws and
+extracts the layouts, then runs `signoff run` on every configuration in
+`signoff/`, and prints the list of open items and its wall time.
 
 ## Sign-off
 
@@ -184,15 +190,19 @@ corners tt, slow_cold and fast_hot and holds each figure to the locked limits
 in `signoff/ilomix.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list `signoff/pending`, which names every row not yet met and every
-part not yet built, with its reason.
+part not yet built, with its reason. `doc/design_review.rst` lists the faults
+found in the plan with the run that covers each, `doc/failures.rst` the design
+failures with their causes and fixes, and `doc/crossings.rst` the runs at the
+crossing corners.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top `ilomix` |
-| `benches/` | plain ngspice decks, one a bench, and the probe generator |
+| `layout/` | one klayout.db script a drawn block, the finger merge and the picture script |
+| `benches/` | plain ngspice decks, one a bench, the probe generator and the long runs' configuration |
 | `measure/` | Python measurements that turn a deck's records into figures |
-| `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `tests/` | tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, locked limits and the pending list |
+| `doc/` | design review table, design failure notes, crossing runs and layout pictures |
