@@ -422,3 +422,42 @@ contacts, so its Metal1 starts 0.105 um inside the tap at the new chain
 length, and the VSS pin box, drawn 0.1 um inside, stuck out by 5 nm. Fixed in
 the layout script, which draws the box 0.3 um inside the tap. The next
 ``signoff run signoff/lo_chain.toml`` had no DRC error.
+
+Chain gate below the rail at slow_cold
+--------------------------------------
+
+lo_drive at slow_cold gave 3.46 V as the largest gate voltage of any
+sg13_hv device, against the 3.3 V limit (3.26 V at tt, 3.21 V at fast_hot).
+Rerunning each LO power alone with every gate voltage above 3.3 V printed
+showed 3.46 V from the stage-8 PMOS of the LOP chain at +6 dBm, where its
+AC-coupled input P8I swings about 0.46 V below VSSL, and 3.36 V and 3.33 V
+from the inputs of stages 8 and 5 of the LON chain. At -3 and 0 dBm the
+largest is 3.12 V. Cause: a coupled stage input is self-biased at its own
+threshold and the coupling capacitor passes nearly the whole 3.0 V span of
+the stage before it, so the input swings about half a span either side of a
+threshold that is not at mid-span, and a duty shift at +6 dBm moves it
+further. Fix still open. The candidates are a smaller coupling ratio at
+stages 5 and 8, a threshold nearer mid-span, or a clamp to the rails at the
+coupled inputs, each of which changes the drawn chain.
+
+TIA headroom in the whole mixer
+-------------------------------
+
+lo_drive prints the smallest VCE of any TIA npn13G2 over the record at the
+maximum input: 0.27 V at tt, 0.23 V at slow_cold and 0.26 V at fast_hot,
+against the 0.3 V that the design review asks for, while tia_twotone at the
+same input gives 0.45 to 0.47 V. The difference is the LO: the TIA bench
+holds the switches, while in the whole mixer the summing nodes carry the
+commutated RF and LO feedthrough. The device is not traced yet. Fix still
+open.
+
+CI time with the eight-stage chain
+----------------------------------
+
+The whole-mixer runs with the eight-stage chain, the new TIA and the
+extracted quad and chain take about 7 to 9 CPU minutes for 100 ns, against
+3.8 minutes for the first cut, with about 39,000 time points in place of
+25,000. lo_drive runs three of them in series and mixer_2g0 two, and .ci/run
+took 36 minutes of wall time on 8 cores against the 30 minutes CI aims at.
+The small-signal and maximum-input gains were moved from lo_drive into
+mixer_2g0 so that lo_drive keeps three runs. Fix still open.

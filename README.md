@@ -32,7 +32,7 @@ by `.ci/run` in a clean clone, unless its row names another run.
 | Conversion gain, 0.7 GHz | mixer_0g7 | 4.28 dB | 5.72 dB | 2.67 dB | at least 0 dB |
 | Conversion gain, 2.0 GHz | mixer_2g0 | 4.60 dB | 5.85 dB | 3.16 dB | at least 0 dB |
 | Conversion gain, 2.7 GHz | mixer_2g7 | 4.18 dB | 5.44 dB | 2.69 dB | at least 0 dB |
-| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | SC_SPREAD | 0.01 dB | at most 0.5 dB |
+| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | 0.02 dB | 0.01 dB | at most 0.5 dB |
 | Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.002 dB | 0.001 dB | 0.003 dB | at most 0.2 dB (project) |
 | TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
 | TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.89 dB | 0.30 dB | at most 1 dB (project) |
@@ -44,9 +44,9 @@ by `.ci/run` in a clean clone, unless its row names another run.
 | SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
 | Supply power, LO at 1.98 GHz | mixer_2g0 | 277 mW | 220 mW | 339 mW | at most 300 mW at tt |
 | RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -14.2 dB | -13.7 dB | -13.9 dB | at most -10 dB |
-| Largest npn13G2 VCE | lo_drive | 1.44 V | SC_VCE | 1.54 V | at most 1.6 V |
-| Largest sg13_hv gate voltage | lo_drive | 3.26 V | SC_VGS | 3.21 V | at most 3.3 V |
-| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.27 V (unmet) | SC_HEAD | 0.26 V (unmet) | at least 0.3 V (project) |
+| Largest npn13G2 VCE | lo_drive | 1.44 V | 1.42 V | 1.54 V | at most 1.6 V |
+| Largest sg13_hv gate voltage | lo_drive | 3.26 V | 3.46 V (unmet) | 3.21 V | at most 3.3 V |
+| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.27 V (unmet) | 0.23 V (unmet) | 0.26 V (unmet) | at least 0.3 V (project) |
 | Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V (project) |
 | Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
 | Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | | at most 140 ps (project) |
@@ -72,14 +72,16 @@ the design review asks for, while the TIA bench at the same input gives
 
 ## How it meets the device limits
 
-Every sg13_hv gate stays within 3.3 V. The LO chain runs between VDD and
-VSSL, a rail that the bias block regulates to VDD - 3.05 V, so no chain
-device sees more than about 3.05 V. The switch gates are AC-coupled from the
-chain and biased at VG0, so they swing around VG0 while the channel sits at
+The sg13_hv gates are meant to stay within 3.3 V. The LO chain runs between
+VDD and VSSL, a rail that the bias block regulates to VDD - 3.05 V, so no
+chain device sees more than about 3.05 V. The switch gates are AC-coupled from
+the chain and biased at VG0, so they swing around VG0 while the channel sits at
 VCM. Each phase of the chain idles at mid-span without LO, so the first edge
 after an idle period is half a span, and the coupling ratio of about 0.58
-keeps that edge within the limit. lo_drive starts every run from that idle
-state and measures 3.26 V at tt and 3.21 V at 3.6 V and 90 C.
+keeps that edge small. lo_drive starts every run from that idle state and
+measures 3.26 V at tt and 3.21 V at 3.6 V and 90 C, but 3.46 V at slow_cold,
+which misses the limit. The device is not traced yet, and the row is open on
+`signoff/pending`.
 
 Every npn13G2 stays below its 1.6 V BVCEO. The TIA pair and the limiter pair
 are cascoded, the TIA followers carry an npn cascode whose base is driven
