@@ -446,7 +446,7 @@ TIA headroom in the whole mixer
 lo_drive prints the smallest VCE of any TIA npn13G2 over the record at the
 maximum input: 0.27 V at tt, 0.23 V at slow_cold and 0.26 V at fast_hot,
 against the 0.3 V that the design review asks for, while tia_twotone at the
-same input gives 0.45 to 0.47 V. The difference is the LO: the TIA bench
+same input gives 0.45 to 0.47 V. One difference is that the TIA bench
 holds the switches, while in the whole mixer the summing nodes carry the
 commutated RF and LO feedthrough. The device is not traced yet. Fix still
 open.
