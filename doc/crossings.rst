@@ -121,3 +121,53 @@ and -3, 0 and +6 dBm.
 The gain device saturates at +6 dBm at every crossing, as it does at the CI
 corners. That case is open on ``signoff/pending`` (lo_amp_saturation).
 lo_amp_loop has not been run at sf, fs or with extreme passives.
+
+TIA and bias block
+------------------
+
+tia_overload drives the TIA and the held quad with the IF equivalent of the
+absolute maximum input, tia_twotone with two tones at two levels 6 dB apart
+and at the maximum input. The passive corners are ``tt_bcs`` and ``tt_wcs``
+of ``benches/long.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Figures
+   * - ff, 3.6 V, -40 C
+     - ``signoff sim signoff/ilomix.toml tia_overload --corner fast_hot --at temp=-40``
+     - largest VCE 1.615 V (misses 1.6 V), largest gate voltage 2.59 V
+   * - ff, 3.6 V, -40 C
+     - the same with tia_twotone
+     - no operating point (gmin and source stepping and the transient
+       operating point fail)
+   * - tt, bcs passives
+     - ``signoff sim benches/long.toml tia_overload --corner tt_bcs``
+     - largest VCE 1.563 V, largest gate voltage 2.37 V
+   * - tt, wcs passives
+     - ``signoff sim benches/long.toml tia_overload --corner tt_wcs``
+     - largest VCE 1.536 V, largest gate voltage 2.38 V
+   * - tt, bcs passives
+     - ``signoff sim benches/long.toml tia_twotone --corner tt_bcs``
+     - OIP3 +33.9 dBm, level spread 0.31 dB, smallest VCE 0.51 V, smallest
+       follower current 3.94 mA
+   * - tt, wcs passives
+     - ``signoff sim benches/long.toml tia_twotone --corner tt_wcs``
+     - OIP3 +33.2 dBm, level spread 0.60 dB, smallest VCE 0.42 V, smallest
+       follower current 2.11 mA
+   * - ff, 3.6 V, -40 C and 27 C
+     - ``signoff sim signoff/ilomix.toml startup --corner fast_hot --at temp=-40``
+     - settled 0.36 us after the supply reached 90 % at -40 C, 0.40 us at
+       27 C, from a 1 us and a 100 us ramp
+   * - ss, -40 C at 3.05, 3.1 and 3.2 V
+     - ``signoff sim signoff/ilomix.toml bias_loop --corner slow_cold --at vdd=3.05,3.1,3.2``
+     - smallest margin 58.1 deg at each supply; the rail regulator's largest
+       gain is 0.06 at 3.05 V, and it has 101 deg at 3.1 V and 124 deg at 3.2 V
+
+The case at ff, 3.6 V, -40 C is kept in CI as the row bias_startup_fast_cold,
+and the low supplies as bias_loop_phase_margin_low_supply. The overload miss
+and the missing operating point of tia_twotone at ff, 3.6 V, -40 C are open
+on ``signoff/pending`` (crossings). The TIA benches have not run at ss, 3.0
+V, 90 C or ff, 3.0 V, 90 C, nor at sf and fs.

@@ -49,15 +49,18 @@ by `.ci/run` in a clean clone, unless its row names another run.
 | Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.27 V (unmet) | 0.23 V (unmet) | 0.26 V (unmet) | at least 0.3 V (project) |
 | Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V (project) |
 | Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
-| Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | | at most 140 ps (project) |
-| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | | at least 0 V (project) |
+| Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | 106 ps | at most 140 ps (project) |
+| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | 0.40 V | at least 0 V (project) |
 | Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.21 V | 0.40 V | at least 0 V (project) |
 
-The lo_path figures come from `signoff sim signoff/ilomix.toml lo_path
---corner tt` and `--corner slow_cold`, because that bench failed in the
-sign-off run of the previous revision (its bias block lacked two new pins).
-Mixer IIP3 comes from the Verilog-A model, which is not built yet, and the
-whole-mixer two-tone run (`make im3`) has not been run on this cut.
+The lo_path figures come from `signoff sim signoff/ilomix.toml lo_path` at
+each corner, because
+that bench failed in the sign-off run of the revision before this one (its
+bias block lacked two new pins). The same runs gave 0.36 V of overlap margin
+and 118 ps at ss, 3.0 V, 90 C, and eight mismatch samples at tt gave margins
+of 0.28 to 0.34 V. Mixer IIP3 comes from the Verilog-A model, which is not
+built yet, and the whole-mixer two-tone run (`make im3`) has not been run on
+this cut.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
