@@ -458,6 +458,6 @@ The whole-mixer runs with the eight-stage chain, the new TIA and the
 extracted quad and chain take about 7 to 9 CPU minutes for 100 ns, against
 3.8 minutes for the first cut, with about 39,000 time points in place of
 25,000. lo_drive runs three of them in series and mixer_2g0 two, and .ci/run
-took 36 minutes of wall time on 8 cores against the 30 minutes CI aims at.
+took 36 and 37 minutes of wall time in two runs on 8 cores against the 30 minutes CI aims at.
 The small-signal and maximum-input gains were moved from lo_drive into
 mixer_2g0 so that lo_drive keeps three runs. Fix still open.
