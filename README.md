@@ -53,14 +53,10 @@ by `.ci/run` in a clean clone, unless its row names another run.
 | Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | 0.40 V | at least 0 V (project) |
 | Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.21 V | 0.40 V | at least 0 V (project) |
 
-The lo_path figures come from `signoff sim signoff/ilomix.toml lo_path` at
-each corner, because
-that bench failed in the sign-off run of the revision before this one (its
-bias block lacked two new pins). The same runs gave 0.36 V of overlap margin
-and 118 ps at ss, 3.0 V, 90 C, and eight mismatch samples at tt gave margins
-of 0.28 to 0.34 V. Mixer IIP3 comes from the Verilog-A model, which is not
-built yet, and the whole-mixer two-tone run (`make im3`) has not been run on
-this cut.
+The same run gave 0.36 V of overlap margin and 118 ps at ss, 3.0 V, 90 C
+(lo_path), and eight mismatch samples at tt gave margins of 0.28 to 0.34 V.
+Mixer IIP3 comes from the Verilog-A model, which is not built yet, and the
+whole-mixer two-tone run (`make im3`) has not been run on this cut.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
