@@ -47,6 +47,11 @@ def duty_pct(time, values, t0, t1):
     return 100.0 * float(np.mean(uniform > 0.5 * (low + high)))
 
 
+def worst_duty(duties):
+    """The duty furthest from half."""
+    return max(duties, key=lambda value: abs(value - 50.0))
+
+
 def swing(time, values, t0, t1):
     low, high = edges.plateaus(time, values, t0, t1)
     return high - low
@@ -64,8 +69,7 @@ def run_figures(wave, frequency, periods):
     margin = edges.overlap_margin(time, gates[0], gates[1], wave.real("von"), t0, t1)
 
     # Take the duty furthest from half
-    duties = [duty_pct(time, phase, t0, t1) for phase in (lop, lon)]
-    duty = max(duties, key=lambda value: abs(value - 50.0))
+    duty = worst_duty([duty_pct(time, phase, t0, t1) for phase in (lop, lon)])
 
     headroom = float(np.min(spectrum.window_points(time, wave.real("headroom"), t0, t1)[1]))
     current = 1e3 * spectrum.mean(time, wave.real("ichain"), t0, t1)
@@ -82,7 +86,7 @@ def figures(results, current_label):
     printed.append(("gate_edge_ps", max(run["gate_edge_ps"] for run in results.values())))
     printed.append(("gate_swing_v", min(run["gate_swing_v"] for run in results.values())))
     printed.append(("overlap_margin_v", min(run["overlap_margin_v"] for run in results.values())))
-    printed.append(("duty_pct", max((run["duty_pct"] for run in results.values()), key=lambda d: abs(d - 50.0))))
+    printed.append(("duty_pct", worst_duty(run["duty_pct"] for run in results.values())))
     printed.append(("vg0_headroom_v", min(run["vg0_headroom_v"] for run in results.values())))
     for label, run in results.items():
         for name in ("gate_edge_ps", "gate_swing_v", "overlap_margin_v", "duty_pct"):
