@@ -26,8 +26,8 @@ set stress_headroom = 99
 set stress_limb = -1
 
 * Take TIA headroom over the record window
-set stress_from = 50n
-set stress_to = 100n
+set stress_from = 25n
+set stress_to = 75n
 
 * Run each LO power at the largest RF input
 foreach power -3 0 6
@@ -37,7 +37,7 @@ foreach power -3 0 6
   * Save again, because reset clears the save list
   save v(ifp) v(ifn) v(rfsource) v(xdut.xlimiter.inp)
 .include "$ROOT/benches/stress.save.spi"
-  tran 10p 100n 0 4p
+  tran 10p 75n 0 4p
   let ifd = v(ifp) - v(ifn)
   let vs = v(rfsource)
   if $power < 0

@@ -1,71 +1,21 @@
 LO path from the LO pin to the quad gates
+* Three runs at 0.68, 1.98 and 2.68 GHz, LO at -3 dBm.
 
-.include "$ROOT/cells/balun_rf.spice"
-
-.param plo = -3
-.param flo = 2.68e9
-.param vlo = 'sqrt(8*50*1e-3*pow(10, plo/10))'
-.param wswitch = 300u
-
-* Supply, with the chain's share on its own meter
-Vdd vdd 0 {vdd}
-Vchain vdd vddchain 0
-
-* LO source, 50 ohm
-Vlo losource 0 sin(0 {vlo} {flo})
-Rlo losource lo 50
-
-* LO path
-Xamp lo loa loa vdd 0 lo_amp
-Xlim loa limp limn vdd 0 limiter
-Xchain limp limn lop lon vddchain vssl 0 lo_chain
-Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
-
-* Quad between the balun and the TIA input network
-* The TIA stands in as its summing-node network (Cv, Cf to a quiet output, Rf to
-* VCM), which is all the switch channels see at the LO frequency.
-Xquad rfp rfn sump sumn lop lon vg0 vg0 0 quad
-Rrf rfport 0 50
-Xbalun rfport rfp rfn vcm 0 balun_rf
-XCVP sump 0 cap_cmim w=80u l=80u
-XCVN sumn 0 cap_cmim w=80u l=80u
-XCFP sump 0 cap_cmim w=30u l=30u
-XCFN sumn 0 cap_cmim w=30u l=30u
-XRFP sump vcm 0 rppd w=8u l=6u
-XRFN sumn vcm 0 rppd w=8u l=6u
-
-* Turn-on replica of one switch, source at VCM, 100 nA x W/L
-Evcm vcmcopy 0 vcm 0 1
-Iturnon 0 turnon '100e-9*wswitch/0.45u'
-Xturnon turnon turnon vcmcopy 0 sg13_hv_nmos w={wswitch} l=0.45u ng=30
+.include "$ROOT/benches/lo_path.spi"
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lop) v(lon) v(xquad.g1) v(xquad.g3) v(turnon) v(vg0) v(vdd) i(vchain)
 
 * Run each LO frequency
-foreach frequency 0.68e9 1.98e9 2.68e9
-  alterparam flo = $frequency
-  reset
-  tran 5p 24n 0 5p
-  let lop = v(lop)
-  let lon = v(lon)
-  let gp = v(xquad.g1)
-  let gn = v(xquad.g3)
-  let von = v(turnon)
-  let vg0 = v(vg0)
-  let headroom = v(vdd) - v(vg0)
-  let ichain = i(vchain)
-  if $frequency < 1e9
-    wrdata lo_0g68.txt lop lon gp gn von headroom ichain
-  end
-  if $frequency > 1e9 & $frequency < 2e9
-    wrdata lo_1g98.txt lop lon gp gn von headroom ichain
-  end
-  if $frequency > 2e9
-    wrdata lo_2g68.txt lop lon gp gn von headroom ichain
-  end
-end
+alterparam flo = 0.68e9
+set record = lo_0g68.txt
+.include "$ROOT/benches/lo_path_run.spi"
+alterparam flo = 1.98e9
+set record = lo_1g98.txt
+.include "$ROOT/benches/lo_path_run.spi"
+alterparam flo = 2.68e9
+set record = lo_2g68.txt
+.include "$ROOT/benches/lo_path_run.spi"
 .endc
 .end

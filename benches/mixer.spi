@@ -1,5 +1,5 @@
 * Whole-mixer conversion run
-* The including deck sets frf and flo. The record is the last 50 ns of 100 ns,
+* The including deck sets frf and flo. The record is the last 50 ns of 75 ns,
 * one IF period and whole periods of every tone.
 
 .param prf = -25
@@ -14,8 +14,8 @@ set wr_vecnames
 save v(ifp) v(ifn) v(rfsource) v(rf) i(Vrfmeter) v(vdd) i(Vdd) v(turnon) v(xdut.lop) v(xdut.xquad.g1) v(xdut.xquad.g3)
 save v(xdut.rfp) v(xdut.rfn) v(xdut.vcm) i(l.xdut.xbalun.lsecp) i(l.xdut.xbalun.lsecn)
 
-* Run 100 ns
-tran 10p 100n 0 4p
+* Run 75 ns
+tran 10p 75n 0 4p
 
 * Write the record
 let ifd = v(ifp) - v(ifn)

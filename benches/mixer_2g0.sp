@@ -9,7 +9,7 @@ ilomix conversion gain, RF 2.00e9 Hz
 alterparam prf = -9
 reset
 save v(ifp) v(ifn) v(rfsource)
-tran 10p 100n 0 4p
+tran 10p 75n 0 4p
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata mixer_large.txt ifd vs

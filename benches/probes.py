@@ -109,7 +109,8 @@ def probe_lines(devices, headroom_block=None):
             vce.append(difference(collector, emitter))
             vbe.append(difference(emitter, base))
             icnx.append(f"{current}/{nx:g}*1000")
-            if headroom_block and path.split(".")[1:2] == [headroom_block]:
+            # Skip diode-connected devices: with no base-collector voltage they cannot saturate
+            if headroom_block and path.split(".")[1:2] == [headroom_block] and collector != base:
                 headroom.append(difference(collector, emitter))
         else:
             drain, gate, source = nets[:3]

@@ -443,13 +443,21 @@ coupled inputs, each of which changes the drawn chain.
 TIA headroom in the whole mixer
 -------------------------------
 
-lo_drive prints the smallest VCE of any TIA npn13G2 over the record at the
-maximum input: 0.27 V at tt, 0.23 V at slow_cold and 0.26 V at fast_hot,
+lo_drive printed the smallest VCE of any TIA npn13G2 over the record at the
+maximum input as 0.27 V at tt, 0.23 V at slow_cold and 0.26 V at fast_hot,
 against the 0.3 V that the design review asks for, while tia_twotone at the
-same input gives 0.45 to 0.47 V. One difference is that the TIA bench
-holds the switches, while in the whole mixer the summing nodes carry the
-commutated RF and LO feedthrough. The device is not traced yet. Fix still
-open.
+same input gave 0.45 to 0.47 V. A trace run of the whole mixer (RF -9 dBm,
+LO +6 dBm at tt and slow_cold, -3 dBm at tt) printed the smallest VCE of
+each TIA device over the window: the pair 0.77 to 0.85 V, the cascodes 0.53 V,
+the followers 0.53 to 0.60 V, the follower cascodes 0.87 to 1.10 V, and 0.23 to
+0.33 V across the diode-connected npn13G2 pairs that clamp each follower.
+
+Cause: the probe generator counted the diode-connected clamp devices. With
+base and collector joined they cannot saturate; 0.27 V across one of them
+only says that the clamp is off, as it should be below the absolute maximum
+input. Fix: the headroom probes skip a device whose base and collector are
+one net (benches/probes.py, with a test), and such devices still count for
+breakdown.
 
 CI time with the eight-stage chain
 ----------------------------------

@@ -48,6 +48,22 @@ def test_headroom_takes_the_smallest_vce_of_one_block_only():
     assert "if stress_now > $stress_vce" in text
 
 
+def test_headroom_skips_diode_connected_devices():
+    block = [("xdut.xcore.xq1", "npn13g2", ["c", "b", "e", "0"], {}),
+             ("xdut.xcore.xd1", "npn13g2", ["a", "a", "k", "0"], {})]
+    _, body = probes.probe_lines(block, headroom_block="xcore")
+    headroom = [line for line, after in zip(body, body[1:]) if line.startswith("foreach") and "vecmin" in after]
+    assert headroom == ["foreach stress_expr v(c)-v(e)"]
+    # The diode still counts for breakdown
+    assert "foreach stress_expr v(c)-v(e) v(a)-v(k)" in body
+
+
+def test_headroom_block_with_only_diodes_fails():
+    block = [("xdut.xcore.xd1", "npn13g2", ["a", "a", "k", "0"], {})]
+    with pytest.raises(probes.NetlistError, match="no npn13G2 below the headroom block xcore"):
+        probes.probe_lines(block, headroom_block="xcore")
+
+
 def test_headroom_block_without_npn_fails():
     with pytest.raises(probes.NetlistError, match="no npn13G2 below the headroom block xm2"):
         probes.probe_lines(devices(), headroom_block="xm2")
