@@ -431,14 +431,32 @@ sg13_hv device, against the 3.3 V limit (3.26 V at tt, 3.21 V at fast_hot).
 Rerunning each LO power alone with every gate voltage above 3.3 V printed
 showed 3.46 V from the stage-8 PMOS of the LOP chain at +6 dBm, where its
 AC-coupled input P8I swings about 0.46 V below VSSL, and 3.36 V and 3.33 V
-from the inputs of stages 8 and 5 of the LON chain. At -3 and 0 dBm the
-largest is 3.12 V. Cause: a coupled stage input is self-biased at its own
-threshold and the coupling capacitor passes nearly the whole 3.0 V span of
-the stage before it, so the input swings about half a span either side of a
-threshold that is not at mid-span, and a duty shift at +6 dBm moves it
-further. Fix still open. The candidates are a smaller coupling ratio at
-stages 5 and 8, a threshold nearer mid-span, or a clamp to the rails at the
-coupled inputs, each of which changes the drawn chain.
+from the inputs of stages 8 and 5 of the LON chain.
+
+A trace run of the whole mixer at slow_cold (+6 dBm LO, -9 dBm RF) recorded
+P7, P8I and LOP. In steady state P8I stays 0.16 V above VSSL and 0.20 V
+below VDD. The 3.46 V comes once, 1.4 ns after the LO starts: the chain's
+first pulse out of its idle state lasts 1.1 ns, over four half periods, and
+during it the 1 kohm self-bias pulls P8I from 2.58 V down to 2.04 V towards
+LOP, which sits low. The next falling edge of P7 then carries P8I 2.6 V
+lower, to 0.48 V below VSSL.
+
+Cause: the self-bias time constant of the last coupled stage (1 kohm with
+2.4 pF and the gate, near 3 ns) is short against a long first pulse, so the
+coupled input sags before the edge that follows it. A smaller coupling
+capacitor alone would make it worse, because it shortens the time constant
+as much as it cuts the swing. Fix: 3 kohm at stage 8 and 8 kohm at stage 5
+(time constants near 8 and 10 ns), with the capacitors kept. lo_path runs
+of the LO path with the schematic chain at slow_cold and +6 dBm then gave at
+most 3.13 V at a coupled input and 3.16 V at any chain gate, at 1.98 and
+0.68 GHz, and the gate edge at ss, 3.0 V, 90 C stayed at 116 ps (0.35 V
+overlap margin). Changing the self-bias resistors made the LO path's
+operating point fail at slow_cold from no node sets, and it converged from
+node sets taken from an operating point of the old chain, so the operating
+point of the chain is fragile (see the entry on the operating point above).
+The drawn chain converges in lo_path and lo_drive at the CI corners. On the
+extracted chain lo_drive then gave 3.22 V at tt, 3.13 V at slow_cold and
+3.22 V at fast_hot as the largest gate voltage of any sg13_hv device.
 
 TIA headroom in the whole mixer
 -------------------------------
@@ -466,6 +484,16 @@ The whole-mixer runs with the eight-stage chain, the new TIA and the
 extracted quad and chain take about 7 to 9 CPU minutes for 100 ns, against
 3.8 minutes for the first cut, with about 39,000 time points in place of
 25,000. lo_drive runs three of them in series and mixer_2g0 two, and .ci/run
-took 36 and 37 minutes of wall time in two runs on 8 cores against the 30 minutes CI aims at.
-The small-signal and maximum-input gains were moved from lo_drive into
-mixer_2g0 so that lo_drive keeps three runs. Fix still open.
+took 36 and 37 minutes of wall time in two runs on 8 cores against the 30
+minutes CI aims at. The runs of the second of them added up to 15,089 CPU
+seconds (1,886 s on 8 cores), and lo_drive at slow_cold alone took 1,821 s,
+starting 303 s after the first runs.
+
+Fix: each whole-mixer run lasts 75 ns and records its last 50 ns, one IF
+period. The records of that CI run gave the same figures from 25 to 75 ns
+as from 50 to 100 ns within 0.005 dB of conversion gain, 0.008 dB of gain
+spread over LO power, 0.006 dB of S11, 0.7 ps of gate edge, 0.005 V of
+overlap margin and 0.5 mW of supply power, at every corner and frequency. The mismatch rows run on benches of one run each:
+tia_max (the DC state and the maximum input of tia_twotone) and
+lo_path_2g68 (the 2.68 GHz run of lo_path), which the speed-corner rows
+use too. lo_drive is the first bench of the configuration.

@@ -103,7 +103,7 @@ extraction and one row on the block alone.
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
 | quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
-| lo_chain | 186.9 x 134.9 um | 25,222 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
+| lo_chain | 186.9 x 134.9 um | 25,222 um2 | worst gate edge at 2.68 GHz 113 ps | `signoff/lo_chain.toml` |
 
 The quad's four switches are split into two segments each, placed
 mirror-symmetric in one row so that every switch, and so each phase pair,
@@ -124,10 +124,10 @@ the extracted chain and quad, gave these worst 10 to 90 % gate edges at
 
 | Corner | Worst edge | Swing |
 |---|---|---|
-| tt | 113.9 ps | 2.78 V |
-| slow_cold | 115.7 ps | 2.72 V |
-| fast_hot | 113.6 ps | 2.75 V |
-| slow_cold at 90 C | 120.6 ps | 2.42 V |
+| tt | 112.7 ps | 2.88 V |
+| slow_cold | 114.2 ps | 2.80 V |
+| fast_hot | 112.5 ps | 2.86 V |
+| slow_cold at 90 C | 119.1 ps | 2.53 V |
 
 ## TIA and bias block
 
