@@ -36,13 +36,16 @@ im3:
 clean:
 	rm -rf build
 
-# Regenerate the stress probes of lo_drive and tia_overload
+# Regenerate the stress probes of lo_drive, tia_overload and lo_gap
 probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
 		--out $(PROBES_DIR)/stress.spi cells/ilomix.spice cells/balun_rf.spice \
 		cells/lo_amp.spice cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/tia.spice cells/bias.spice
 	$(PYTHON) benches/probes.py --top tia_path --instance xpath --nets rfp rfn gateon ifp ifn ifp ifn vdd 0 vcm vssl \
 		--out $(PROBES_DIR)/tia_stress.spi benches/tia_path.spi cells/quad.spice cells/tia.spice cells/bias.spice
+	$(PYTHON) benches/probes.py --top lo_path --instance xpath --nets lo lop lon vcm vg0 vdd vddchain 0 \
+		--out $(PROBES_DIR)/lo_stress.spi benches/lo_path.spi cells/balun_rf.spice cells/lo_amp.spice \
+		cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/bias.spice
 
 # Draw the quad and the LO chain
 layout: $(BLOCKS:%=build/gds/%.gds)

@@ -3,6 +3,10 @@ LO path at the top of the band
 
 .include "$ROOT/benches/lo_path.spi"
 
+* LO source, 50 ohm
+Vlo losource 0 sin(0 {vlo} {flo})
+Rlo losource lo 50
+
 .control
 set wr_singlescale
 set wr_vecnames

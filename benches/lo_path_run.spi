@@ -2,12 +2,12 @@
 * Control lines, included inside a .control block. The including deck sets
 * flo with alterparam and the record's name in the variable record.
 reset
-save v(lop) v(lon) v(xquad.g1) v(xquad.g3) v(turnon) v(vg0) v(vdd) i(vchain)
+save v(lop) v(lon) v(xpath.xquad.g1) v(xpath.xquad.g3) v(turnon) v(vg0) v(vdd) i(vchain)
 tran 5p 24n 0 5p
 let lop = v(lop)
 let lon = v(lon)
-let gp = v(xquad.g1)
-let gn = v(xquad.g3)
+let gp = v(xpath.xquad.g1)
+let gn = v(xpath.xquad.g3)
 let von = v(turnon)
 let vg0 = v(vg0)
 let headroom = v(vdd) - v(vg0)

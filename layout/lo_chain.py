@@ -12,12 +12,10 @@ COUPLING = {              # stage: MIM side, resistor kind, w, l
     1: (20.0, "rhigh", 0.5, 2.4),
     2: (20.0, "rhigh", 0.5, 2.4),
     3: (23.0, "rhigh", 0.5, 2.4),
-    5: (25.8, "rhigh", 0.5, 2.4),
-    8: (40.0, "rppd", 1.0, 11.2),
 }
 GAP = 5.0                 # before each stage, holds its risers
 EDGE = 3.0                # left of the first gap, holds the rail straps
-RAIL_W = 2.0
+RAIL_W = 6.0              # with its Metal2 strap, carries a chain's 22 mA at 1 and 2 mA/um
 STRIP_W = 0.3
 
 # The LOP chain is drawn above the axis and mirrored below it for LON, so both
@@ -195,6 +193,14 @@ for stage in stages:
 first, last = stages[0]["x0"], stages[-1]["x0"] + stages[-1]["width"]
 rect("Metal1", 0, VSSL_RAIL[0], right_edge, VSSL_RAIL[1])
 rect("Metal1", 0, VDD_RAIL[0], right_edge, VDD_RAIL[1])
+
+# Strap each rail with Metal2, kept back from the drain strips
+for low, high in ((VSSL_RAIL[0], VSSL_RAIL[1] - 0.3), (VDD_RAIL[0] + 0.3, VDD_RAIL[1])):
+    rect("Metal2", 0, low, right_edge, high)
+    middle = (low + high) / 2
+    for i in range(int((right_edge - 8.0) / 2.0) + 1):
+        for y in (middle - 1.0, middle + 1.0):
+            rect("Via1", 4.0 + 2.0 * i, y - VIA / 2, 4.0 + 2.0 * i + VIA, y + VIA / 2)
 rect("ThickGateOx", first - 0.62, N_ROW - 0.52, last + 0.62, P_ROW + P_FINGER_W + 0.62)
 ntap = pcell("ntap1", w=f"{last - first:.2f}u", l="1.0u")
 place(ntap, first, (VDD_RAIL[0] + VDD_RAIL[1]) / 2 - 0.5)

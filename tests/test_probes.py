@@ -81,7 +81,8 @@ def test_committed_probes_match_the_cells(tmp_path):
     print("probes: regenerating the lo_drive stress probes from cells/")
     subprocess.run(["make", "-s", "probes", f"PYTHON={sys.executable}", f"PROBES_DIR={tmp_path}"],
                    cwd=ROOT, check=True)
-    for name in ("stress.spi", "stress.save.spi", "tia_stress.spi", "tia_stress.save.spi"):
+    for name in ("stress.spi", "stress.save.spi", "tia_stress.spi", "tia_stress.save.spi", "lo_stress.spi",
+                 "lo_stress.save.spi"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), \
             f"benches/{name} is out of date: run make probes"
 
