@@ -1,20 +1,20 @@
 LO chain gate edges at 2.68 GHz into the drawn quad
-* Antiphase 2.68 GHz sines of 1 V peak to peak through 50 ohm stand in for
-* the limiter's emitter followers, whose designed swing at the chain input is
-* about 1 V. The chain runs between VDD and VSSL = VDD - 3.05 V (VSS where
-* that falls below it) and drives the quad, whose gates are biased at VG0 and
-* whose channels sit at VCM. The self-bias settles within 12 ns and the
-* edges are taken over the next 8 ns.
+* Antiphase 2.68 GHz sines of 0.7 V peak to peak through 50 ohm stand in for
+* the limiter's emitter followers, whose collector loads swing 0.7 V. The
+* chain runs between VDD and VSSL = VDD - 2.9 V (VSS where that falls below
+* it) and drives the quad, whose gates are biased at VG0 and whose channels
+* sit at VCM. The self-bias settles within 12 ns and the edges are taken over
+* the next 8 ns.
 
 .param flo = 2.68e9
-.param vssl = {max(vdd - 3.05, 0)}
+.param vssl = {max(vdd - 2.9, 0)}
 
 Vdd vdd 0 {vdd}
 Vssl vssl 0 {vssl}
 
 * Limiter stand-in, 50 ohm a side
-Vlimp limpsource 0 sin(1.5 0.5 {flo})
-Vlimn limnsource 0 sin(1.5 -0.5 {flo})
+Vlimp limpsource 0 sin(1.5 0.35 {flo})
+Vlimn limnsource 0 sin(1.5 -0.35 {flo})
 Rlimp limpsource limp 50
 Rlimn limnsource limn 50
 

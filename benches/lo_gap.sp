@@ -23,8 +23,14 @@ set stress_vbe_reverse = -1
 set stress_icnx = -1
 set stress_vgs = -1
 
+save i(vchain)
 tran 5p 60n 0 5p
 .include "$ROOT/benches/lo_stress.spi"
+
+* Take the chain's current late in the pause
+meas tran pause_current avg i(vchain) from=20n to=32n
+let pause_chain_current = 1000*pause_current
+echo "pause_chain_current_ma = $&pause_chain_current"
 
 * Print the extremes
 echo "vgs_max_v = $stress_vgs"

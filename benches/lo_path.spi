@@ -15,6 +15,8 @@
 Xamp LO LOA LOA VDD VSS lo_amp
 Xlim LOA LIMP LIMN VDD VSS limiter
 Xchain LIMP LIMN LOP LON VDDCHAIN VSSL VSS lo_chain
+Xwire_lop LOP VSS cparasitic c=20f
+Xwire_lon LON VSS cparasitic c=20f
 Xbias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK VBLEED VSSL VCASC VFCASC bias
 Xquad RFP RFN SUMP SUMN LOP LON VG0 VG0 VSS quad
 Rrf RFPORT VSS 50

@@ -13,6 +13,8 @@ Xtia SUMP SUMN IFP IFN IFP IFN VDD VSS VTAIL VCASC VBLEED VFCASC VSINK tia
 Xloamp LO LOA LOA VDD VSS lo_amp
 Xlimiter LOA LIMP LIMN VDD VSS limiter
 Xchain LIMP LIMN LOP LON VDD VSSL VSS lo_chain
+Xwire_lop LOP VSS cparasitic c=20f ; 100 um from the chain to the quad
+Xwire_lon LON VSS cparasitic c=20f
 
 * bias, with its loop-break pins joined
 Xbias VDD VSS VCM VG0 VSSL VTAIL VCASC VBLEED VFCASC VSINK VBLEED VSSL VCASC VFCASC bias

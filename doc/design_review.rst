@@ -38,8 +38,9 @@ slow_cold, fast_hot) unless the row says otherwise.
        against 1.8 V of VTn plus VTp. Its edges take 280 to 425 ps against
        a 187 ps half period at 2.68 GHz, so the switches barely turn on.
      - Blocks the design (gain_2g7 fails at slow_cold)
-     - VSSL is regulated to the higher of VSS and VDD - 3.05 V, so the span
-       stays near 3.0 V. About seven stages at fanout 1.8 give edges within
+     - VSSL is regulated to the higher of VSS and VDD - 2.9 V, so the span
+       stays near 2.9 V (3.05 V in the plan, lowered for the rail's sag when
+       the LO stops). Eight stages at fanout near 1.35 give edges within
        140 ps.
      - Row gain_2g7 at slow_cold. mixer_2g7 prints the edge time
        (gate_edge_ps). Rows lo_gate_edge_2g7 and lo_gate_edge_2g7_ss_hot
@@ -97,9 +98,10 @@ slow_cold, fast_hot) unless the row says otherwise.
        and chain use 0.45 um.
      - Asks for margin
      - Not adopted as proposed. The kit's own 3.3 V I/O level shifters use
-       sg13_hv at 0.45 um with full gate swing. Every gate stays at 3.05 V
-       or less in normal operation.
-     - Row hv_gate_stress at every corner, 3.6 V at fast_hot.
+       sg13_hv at 0.45 um with full gate swing. The chain's gates see its
+       2.9 V span and their edges' overshoot, also when the LO stops.
+     - Rows hv_gate_stress and lo_gap_gate_stress at every corner, 3.6 V at
+       fast_hot.
    * - DR-8
      - The OIP3 row with 8 mismatch samples and no corners was judged at
        typical only.
@@ -111,7 +113,8 @@ slow_cold, fast_hot) unless the row says otherwise.
      - lo_drive runs three whole-mixer transients in series, the longest
        path of CI.
      - CI time
-     - Kept. Each whole-mixer run stays within 4 CPU minutes.
+     - Kept. Each whole-mixer run lasts 75 ns and records its last 50 ns,
+       and lo_drive is the first bench of the configuration.
      - The wall time printed at the end of ``.ci/run``.
    * - DR-10
      - With the supply on and no LO, the chain latches with one phase at
@@ -124,9 +127,11 @@ slow_cold, fast_hot) unless the row says otherwise.
        capacitance, a ratio near 0.58, so the first edge lifts a gate by
        about 1.8 V. A block run that started latched gave at most 3.00 V at
        slow_cold.
-     - Every lo_drive run starts with the chain latched (LOP low) and the
-       gates at VG0, so the first edges count in vgs_max_v (row
-       hv_gate_stress).
+     - Every lo_drive run starts from the operating point without LO, where
+       the chain sits at its threshold (a half-span first edge). lo_gap
+       stops the LO for 20 ns, after which the back stages of the chain rest
+       at a rail, so its restart is the full first edge. Both count in
+       vgs_max_v (rows hv_gate_stress and lo_gap_gate_stress).
    * - DR-11
      - At 3.6 V and 90 C a follower with one diode in series with its
        collector rests at 1.4 V collector to emitter, so a modest RF input
@@ -208,3 +213,85 @@ see the higher TIA noise gain during overlap (about 1 dB). The TIA followers
 clip near +1 dBm output, so two-tone levels stay well below that. The TIA
 loop bench sees the balun near a short at the loop's crossover, which is
 conservative.
+
+Reading of the eight-stage chain
+--------------------------------
+
+The LO chain has eight stages where the plan has seven, so it was read on
+its own, case by case, from the plan, the specification, the chain, quad,
+limiter and top netlists, the layout script and the LO benches, with short
+LO-path runs where a case needed a figure. The table gives each finding and
+what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C-1
+     - With stages 5 and 8 AC-coupled, the inputs of stage 8 reach 3.53 to
+       3.56 V of gate stress when the LO stops: the DC-coupled stages turn
+       the front's slow drift into single edges, and a coupled input that
+       has settled at its threshold is carried a whole coupled span past a
+       rail.
+     - Blocks the design
+     - Stages 4 to 8 are DC-coupled, and the span is lowered to 2.9 V for
+       the rail's sag when the chain's current falls (doc/failures.rst has
+       the three attempts).
+     - lo_gap stops the LO for 20 ns and starts it again (row
+       lo_gap_gate_stress at every corner).
+   * - C-2
+     - At ss, 3.0 V, 90 C the chain misses cycles for about 10 ns after the
+       LO starts, and a coupled stage-8 input reached 3.30 V.
+     - Loses margin
+     - Stage 8 is no longer coupled.
+     - lo_drive (row hv_gate_stress) and the LO path crossing runs.
+   * - C-3
+     - chain_edge drives the chain with 1 V peak to peak, while the
+       limiter's collector loads swing 0.7 V, so its edges read fast.
+     - Loses margin on that row
+     - The stand-in swings 0.7 V.
+     - Row chain_gate_edge of ``signoff/lo_chain.toml``.
+   * - C-4
+     - The chain's rails were Metal1 2 um wide over 187 um, about 10 ohm end
+       to end with 20 mA a chain, above the kit's 1 mA/um for Metal1.
+     - Loses margin, and electromigration
+     - Rails of 8 um Metal1 with a Metal2 strap, 23 mA at the kit's 1 and
+       2 mA/um. The extraction holds capacitance only, so the rails' drop is
+       not simulated.
+     - DRC and LVS of ``signoff/lo_chain.toml``.
+   * - C-5
+     - Without LO every inverter of the old chain idled at its threshold and
+       drew 41 mA at tt and 55 mA at ff, 3.6 V, -40 C.
+     - Note, current without LO is not specified
+     - With stages 4 to 8 DC-coupled the back stages rest at a rail once
+       the LO has run, and the chain drew 10 to 20 mA during the LO pause
+       of lo_gap at fast_hot.
+     - lo_gap records the chain's current.
+   * - C-6
+     - The routes from the chain to the quad are drawn in neither block and
+       carried no wire load.
+     - Note
+     - 20 fF on each of LOP and LON in the top level and in lo_path.
+     - Every whole-mixer bench.
+   * - C-7
+     - The chain idles at its threshold, 0.09 to 0.17 V below mid-span, and
+       the self-bias time constants are 5 to 10 ns, not the plan's few ns.
+     - Note
+     - The netlist and README say threshold. Only the three front stages
+       are coupled now, with 8 kohm and 5 to 7 ns.
+     - lo_path settles within its record at every corner.
+
+No fault was found in the parity: with eight stages LIMP drives LOP and LIMN
+drives LON, still in antiphase, so only the IF polarity differs from a
+seven-stage chain, and no bench depends on that sign. The stage ratios lie
+between 1.33 and 1.38. In the reading's runs the duty of LOP and LON lay
+near 54 % at slow_cold and at ss, 3.0 V, 90 C, and the two phases differed
+by 0.3 % or less, a shift common to both that adds overlap rather than skew.
+Mismatch of the overlap margin is judged at tt only, while ss, 3.0 V, 90 C
+is where skew matters most, and an idle chain is a high-gain amplifier for
+any interference on its input. These stay notes.

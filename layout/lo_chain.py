@@ -15,7 +15,7 @@ COUPLING = {              # stage: MIM side, resistor kind, w, l
 }
 GAP = 5.0                 # before each stage, holds its risers
 EDGE = 3.0                # left of the first gap, holds the rail straps
-RAIL_W = 6.0              # with its Metal2 strap, carries a chain's 22 mA at 1 and 2 mA/um
+RAIL_W = 8.0              # with its Metal2 strap, 23 mA at 1 and 2 mA/um, above a chain's 22 mA
 STRIP_W = 0.3
 
 # The LOP chain is drawn above the axis and mirrored below it for LON, so both
