@@ -9,7 +9,7 @@ amplifier (TIA). The TIA sets the linearity. It avoids common-mode feedback by
 bleeding three quarters of its collector current through PMOS sources, and a
 slow replica servo holds its output common mode at VCM. The LO path squares a
 50 ohm sine of -3 to +6 dBm into two overlapping phases with an inverter chain
-of thick-oxide devices running on a regulated 3.05 V span.
+of thick-oxide devices running on a regulated 2.9 V span.
 
 ```
  RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
@@ -55,8 +55,25 @@ by `.ci/run` in a clean clone, unless its row names another run.
 
 The same run gave 0.36 V of overlap margin and 118 ps at ss, 3.0 V, 90 C
 (lo_path), and eight mismatch samples at tt gave margins of 0.28 to 0.34 V.
-Mixer IIP3 comes from the Verilog-A model, which is not built yet, and the
-whole-mixer two-tone run (`make im3`) has not been run on this cut.
+Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
+whole-mixer two-tone run `make im3` (transistors, extracted quad and chain)
+ran on the cut before the last change of the chain, whose stages 5 and 8 were
+still AC-coupled on a 3.05 V span; its IF path is the one in this revision.
+Tones at 2.000 and 2.005 GHz, LO at 1.98 GHz, settled for 150 ns and recorded
+for 200 ns, gave these products at the IF with a one-tone run beside each.
+
+| Corner | Tone level | Gain | IM3 at 15 MHz (above the floor) | IM3 at 30 MHz (above the floor) |
+|---|---|---|---|---|
+| tt | -21 dBm | 4.68 dB | -62.2 dBm (1.6 dB) | -64.2 dBm (6.9 dB) |
+| tt | -18 dBm | 4.68 dB | -59.2 dBm (1.6 dB) | -61.2 dBm (6.9 dB) |
+| slow_cold | -21 dBm | 5.94 dB | -76.3 dBm (2.4 dB) | -79.0 dBm (5.2 dB) |
+| slow_cold | -18 dBm | 5.94 dB | -73.6 dBm (2.2 dB) | -76.1 dBm (5.0 dB) |
+
+No product stands 10 dB above the one-tone floor in its bin, and the bins
+rise 0.90 to 0.99 dB for each dB of input, as the tone's own skirt does, not
+3 dB as a cubic product would. So these records resolve no transistor IIP3:
+the products lie below the settling skirt of DR-16. The IIP3 of the
+transistors is not known yet.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
@@ -72,15 +89,20 @@ the design review asks for, while the TIA bench at the same input gives
 ## How it meets the device limits
 
 The sg13_hv gates are meant to stay within 3.3 V. The LO chain runs between
-VDD and VSSL, a rail that the bias block regulates to VDD - 3.05 V, so no
-chain device sees more than about 3.05 V. The switch gates are AC-coupled from
-the chain and biased at VG0, so they swing around VG0 while the channel sits at
-VCM. Each phase of the chain idles at mid-span without LO, so the first edge
-after an idle period is half a span, and the coupling ratio of about 0.58
-keeps that edge small. lo_drive starts every run from that idle state and
-measures 3.26 V at tt and 3.21 V at 3.6 V and 90 C, but 3.46 V at slow_cold,
-which misses the limit. The device is not traced yet, and the row is open on
-`signoff/pending`.
+VDD and VSSL, a rail that the bias block regulates to VDD - 2.9 V, so a chain
+gate sees the span and the overshoot of its edges. Only the three
+small-signal stages at the front of the chain are AC-coupled. Behind them
+every node is an inverter output within the rails, because a coupled input
+behind DC gain can settle at its threshold while its driver rests at a rail,
+as it does when the LO stops, and the next full edge then carries it a whole
+coupled span past a rail. The span is 2.9 V rather than 3.05 V because VSSL
+sags by about 0.25 V for some tens of ns when the LO stops and the chain's
+current falls. The switch gates are AC-coupled from the chain and biased at
+VG0, so they swing around VG0 while the channel sits at VCM, and their
+coupling ratio of about 0.58 keeps a full first edge after an idle spell
+within the limit. lo_drive starts every run from the operating point without
+LO, with the chain at its threshold, and lo_gap stops the LO for 20 ns and
+starts it again, with the back of the chain resting at a rail.
 
 Every npn13G2 stays below its 1.6 V BVCEO. The TIA pair and the limiter pair
 are cascoded, the TIA followers carry an npn cascode whose base is driven
@@ -103,15 +125,17 @@ extraction and one row on the block alone.
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
 | quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
-| lo_chain | 186.9 x 134.9 um | 25,222 um2 | worst gate edge at 2.68 GHz 113 ps | `signoff/lo_chain.toml` |
+| lo_chain | 186.9 x 124.9 um | 23,353 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
 
 The quad's four switches are split into two segments each, placed
 mirror-symmetric in one row so that every switch, and so each phase pair,
 is centred on the middle of the row. The RF and summing rails and the four
 gate tracks run the full width of the row, so each net of a pair has the
 same length. The LO chain is drawn once for LOP and mirrored below the axis
-for LON, with VSSL and the substrate tap shared on the axis. Its eight stages
-do not invert, so the LOP half takes its input from LIMP. `make pictures`
+for LON, with VSSL and the substrate tap shared on the axis. Its rails are
+8 um of Metal1 with a Metal2 strap, which carry a chain's 22 mA within the
+kit's current density. Its eight stages do not invert, so the LOP half takes
+its input from LIMP. `make pictures`
 draws the two pictures below from the GDS.
 
 ![Switching quad](doc/quad.png)
@@ -119,15 +143,16 @@ draws the two pictures below from the GDS.
 ![LO chain](doc/lo_chain.png)
 
 The chain's edge bench, `signoff sim signoff/lo_chain.toml chain_edge` on
-the extracted chain and quad, gave these worst 10 to 90 % gate edges at
-2.68 GHz and the plateau-to-plateau swing of LOP and LON.
+the extracted chain and quad, driven by 0.7 V sines through 50 ohm in place
+of the limiter, gave these worst 10 to 90 % gate edges at 2.68 GHz and the
+plateau-to-plateau swing of LOP and LON.
 
 | Corner | Worst edge | Swing |
 |---|---|---|
-| tt | 112.7 ps | 2.88 V |
-| slow_cold | 114.2 ps | 2.80 V |
-| fast_hot | 112.5 ps | 2.86 V |
-| slow_cold at 90 C | 119.1 ps | 2.53 V |
+| tt | 113.7 ps | 2.84 V |
+| slow_cold | 115.0 ps | 2.80 V |
+| fast_hot | 112.8 ps | 2.84 V |
+| slow_cold at 90 C | 119.2 ps | 2.55 V |
 
 ## TIA and bias block
 
@@ -140,10 +165,10 @@ so the TIA draws about 31 mA against its 26 mA budget. The absolute maximum
 RF input is two tones of -5 dBm (peak envelope +1 dBm), 10 dB above the
 maximum input. The output clips there, and no device exceeds its limit.
 
-At slow_cold and 3.0 V the rail regulator is in dropout and its loop gain is
-0.03, so bias_loop prints that gain and judges the margin of the other loops.
-Project rows judge the loops at 3.05, 3.1 and 3.2 V, as the regulator leaves
-dropout (58.1 deg in every case, the regulator itself 101 deg at 3.1 V).
+With the 2.9 V span the rail regulator keeps its loop at 3.0 V and -40 C
+(104 deg at 0.28 MHz). bias_loop prints, for a loop that never reaches a
+gain of one, its largest gain, and judges the margin of the loops that do.
+Project rows also judge the loops at 3.05, 3.1 and 3.2 V.
 
 ## Ports
 
