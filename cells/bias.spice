@@ -76,13 +76,16 @@ XQB1 RCB RCB RB1 VSS npn13G2 Nx=1 selft=1e-6
 XRB RB1 RB2 VSS rppd w=1u l=105u ; 0.55 V of PTAT over two VBE
 XQB2 RB2 RB2 VSS VSS npn13G2 Nx=1 selft=1e-6
 
-* follower cascode base reference, VCM plus two VBE plus 0.1 V
-* Two VBE make it fall with temperature, so the follower and its cascode
-* share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and -40 C.
+* follower cascode base reference, VCM plus 1.4 VBE plus 0.53 V
+* The VBE part makes it fall with temperature, so the follower and its
+* cascode share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and
+* -40 C. Two whole VBE fell too far: at 3.6 V and -40 C the follower took
+* 1.615 V at the absolute maximum input while its cascode had 1.42 V.
 XMPF FREF VD VDD VDD sg13_hv_pmos w=20u l=2u ; 20 uA, drops out to VDD at low supply
-XRF FREF FC1 VSS rppd w=1u l=19u ; 5 kohm
-XQF1 FC1 FC1 FC2 VSS npn13G2 Nx=1 selft=1e-6
-XQF2 FC2 FC2 VCM VSS npn13G2 Nx=1 selft=1e-6
+XRF FREF FC1 VSS rppd w=1u l=100u ; 26 kohm
+XQF1 FC1 FCB VCM VSS npn13G2 Nx=1 selft=1e-6 ; VBE multiplier, 10 uA
+XRFM FC1 FCB VSS rhigh w=1u l=22u ; 30 kohm over 75 kohm sets 1.4 VBE, one material keeps the ratio
+XRFN FCB VCM VSS rhigh w=1u l=55u
 
 * follower cascode base buffer
 * The divider gives a gain of 1.05, so the output reaches the rail once the
