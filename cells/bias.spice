@@ -88,14 +88,15 @@ XRFM FC1 FCB VSS rhigh w=1u l=22u ; 30 kohm over 75 kohm sets 1.4 VBE, one mater
 XRFN FCB VCM VSS rhigh w=1u l=55u
 
 * follower cascode base buffer
-* The divider gives a gain of 1.05, so the output reaches the rail once the
-* reference drops out at 3.0 V and cold. The loop is broken at FCASCO.
+* The divider gives a gain of 1.05, so the output sits within 0.05 V of VDD
+* at 3.0 V and -40 C and reaches the rail once the reference drops out below
+* it. The loop is broken at FCASCO.
 XMFT FT VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
 XMFA FO FREF FT VSS sg13_hv_nmos w=10u l=1u
 XMFB FM FFB FT VSS sg13_hv_nmos w=10u l=1u
 XMFC FM FM VDD VDD sg13_hv_pmos w=10u l=1u
 XMFD FO FM VDD VDD sg13_hv_pmos w=10u l=1u
-XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD at cold
+XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD in dropout
 XRFA VFCASC FFB VSS rppd w=1u l=5.2u ; 1.42 kohm
 XRFB FFB VSS VSS rppd w=1u l=110u ; 28.6 kohm
 XCF FCASCO FO cap_cmim w=52u l=52u ; 4 pF Miller capacitor

@@ -136,7 +136,7 @@ slow_cold, fast_hot) unless the row says otherwise.
      - The maximum RF input is two tones of -15 dBm each (peak envelope
        -9 dBm). lo_drive applies a single tone at that peak level. Each
        follower collector is held by an npn cascode whose base is driven
-       by a PMOS output stage to 1.05 times VCM plus two VBE and 0.1 V, or
+       by a PMOS output stage to 1.05 times VCM plus 1.4 VBE and 0.53 V, or
        to VDD where the supply is lower, so the two share VDD - VCM.
      - Row npn_breakdown with the maximum input applied. Rows
        dr12_tia_min_vce and tia_overload_vce.
@@ -171,7 +171,8 @@ slow_cold, fast_hot) unless the row says otherwise.
        VG0 lies only 0.12 V below VDD at 3.0 V and -40 C.
      - Loses margin, blocks the design if the base is driven by a follower
      - A two-stage buffer with a PMOS common-source output and a gain of
-       1.05 reaches VDD once its reference drops out at low supply.
+       1.05 sits 0.05 V below VDD at 3.0 V and -40 C and reaches VDD once
+       its reference drops out at a lower supply.
      - tia_twotone prints the smallest follower current at the maximum
        input (follower_min_ma, row dr14_follower_current). tia_overload
        prints the largest VCE at the absolute maximum input (row

@@ -306,19 +306,45 @@ Overload at ff, 3.6 V and -40 C
 -------------------------------
 
 At the crossing of ff, 3.6 V and -40 C (`signoff sim signoff/ilomix.toml
-tia_overload --corner fast_hot --at temp=-40`), two tones of -5 dBm give a
+tia_overload --corner fast_hot --at temp=-40`), two tones of -5 dBm gave a
 largest npn13G2 VCE of 1.615 V, above the 1.6 V limit, while the CI corners
-give at most 1.55 V. The device has not been traced yet. Fix still open.
+gave at most 1.55 V. Printing the largest VCE of each device traced it to
+the output followers (XQ4P1 to XQ4N2). Their cascodes had at most 1.42 V,
+the pair cascodes 1.49 V and the clamp diodes 0.81 V each.
+
+Cause: the follower-cascode base was VCM plus two VBE plus 0.1 V, times 1.05,
+so the follower's collector sat about 1.1 VBE above VCM. At -40 C that is
+0.99 V of follower VCE at rest against 0.82 V at ff, 3.6 V, 90 C. When the
+overload cuts the follower off, the sink pulls the output about 0.55 V below
+VCM, where the feedback resistor and the load hold it, and the two clamp
+diodes, 1.6 V at -40 C, carry only 0.15 mA. Three clamp diodes in parallel
+in place of one lowered the figure by only 15 mV, and lowering the whole
+reference by 55 mV left 1.57 V at -40 C and put the cascode at 1.56 V at
+90 C.
+
+Fix: the reference is VCM plus a VBE multiplier of 1.4 VBE (XQF1 with 30 and
+75 kohm of rhigh) plus 0.53 V, so it falls less with temperature and moves
+the follower's collector down by about 0.1 V at -40 C and little at 90 C.
+tia_overload now gives 1.538 V at ff, 3.6 V, -40 C and 1.549, 1.530 and
+1.523 V at tt, slow_cold and fast_hot. At 3.0 V and -40 C the base now sits
+0.05 V below VDD in place of at the rail, and the smallest TIA VCE at the
+maximum input at slow_cold fell from 0.45 to 0.42 V.
 
 Two-tone operating point at ff, 3.6 V and -40 C
 -----------------------------------------------
 
-At the same crossing tia_twotone finds no operating point (gmin and source
-stepping and the transient operating point fail), while tia_overload, which
-has the same circuit and node sets but the usual tolerances, converges. The
-tightened tolerances of tia_twotone are the likely trigger, which has not
-been checked. Fix still open: node sets for the cold fast case, or the
-operating point at the usual tolerances before the intercept runs.
+At the same crossing tia_twotone found no operating point (gmin and source
+stepping and the transient operating point failed, with a thermal node going
+to NaN), while tia_overload, which has the same circuit and node sets but the
+usual tolerances, converged through the transient operating point. A plain
+operating point with reltol 1e-6 alone failed as well, and the same with node
+sets taken from the operating point at that crossing converged at once.
+
+Cause: the node sets held the typical values, which at 3.6 V are 0.3 V off
+on every node that follows VDD and leave the thermal nodes of the follower
+cascodes 2.3 K short. Fix: above a 3.45 V supply the TIA node sets take the
+values of ff, 3.6 V, -40 C, which converge at ff, 3.6 V, 90 C too. tia_twotone
+now gives +36.6 dBm and a 0.41 dB level spread at that crossing.
 
 Follower current and the intercept at the maximum input
 -------------------------------------------------------

@@ -134,11 +134,12 @@ the extracted chain and quad, gave these worst 10 to 90 % gate edges at
 The TIA converts with about +4.6 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
 base and its follower-cascode base are driven by two-stage buffers with PMOS
 outputs, so no bias line that carries base current is a high-impedance node,
-and the follower-cascode base reaches VDD at 3.0 V and -40 C. The tail (16 mA)
-and the follower sinks (7.5 mA each) run from a reference derived from VCM,
-so the TIA draws about 31 mA against its 26 mA budget. The absolute maximum
-RF input is two tones of -5 dBm (peak envelope +1 dBm), 10 dB above the
-maximum input. The output clips there, and no device exceeds its limit.
+and the follower-cascode base sits within 0.05 V of VDD at 3.0 V and -40 C.
+The tail (16 mA) and the follower sinks (7.5 mA each) run from a reference
+derived from VCM, so the TIA draws about 31 mA against its 26 mA budget. The
+absolute maximum RF input is two tones of -5 dBm (peak envelope +1 dBm), 10
+dB above the maximum input. The output clips there, and no device exceeds its
+limit.
 
 At slow_cold and 3.0 V the rail regulator is in dropout and its loop gain is
 0.03, so bias_loop prints that gain and judges the margin of the other loops.
