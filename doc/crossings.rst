@@ -117,18 +117,105 @@ and -3, 0 and +6 dBm.
      - 41.7 to 42.7 ohm
      - 0.091 V
      - 1.52 V
+   * - sf, 3.3 V, 27 C
+     - ``signoff sim benches/long.toml lo_amp_loop --corner sf``
+     - 56.8 deg
+     - 48.3 to 49.2 ohm
+     - 0.092 V
+     - 1.48 V
+   * - fs, 3.3 V, 27 C
+     - ``signoff sim benches/long.toml lo_amp_loop --corner fs``
+     - 56.8 deg
+     - 48.3 to 49.2 ohm
+     - 0.093 V
+     - 1.49 V
+   * - tt, bcs passives
+     - ``signoff sim benches/long.toml lo_amp_loop --corner tt_bcs``
+     - 55.0 deg
+     - 44.6 to 45.4 ohm
+     - 0.101 V
+     - 1.50 V
+   * - tt, wcs passives
+     - ``signoff sim benches/long.toml lo_amp_loop --corner tt_wcs``
+     - 58.4 deg
+     - 52.0 to 53.3 ohm
+     - 0.085 V
+     - 1.47 V
 
 The gain device saturates at +6 dBm at every crossing, as it does at the CI
-corners. That case is open on ``signoff/pending`` (lo_amp_saturation).
-lo_amp_loop has not been run at sf, fs or with extreme passives.
+corners. That case is open on ``signoff/pending`` (lo_amp_saturation). Each
+run at sf, fs and the passive corners adds ``--samples 0`` to its command.
+The tt_bcs run has the smallest margin, 55.0 deg, against the 45 deg row.
 
 TIA and bias block
 ------------------
 
 tia_overload drives the TIA and the held quad with the IF equivalent of the
 absolute maximum input, tia_twotone with two tones at two levels 6 dB apart
-and at the maximum input. The passive corners are ``tt_bcs`` and ``tt_wcs``
-of ``benches/long.toml``.
+and at the maximum input, and tia_loop breaks the TIA loop with the quad and
+the RF balun at its input. Every command below is ``signoff sim
+signoff/ilomix.toml BENCH`` with the corner and crossing in its row and
+``--samples 0``, except the passive corners ``tt_bcs`` and ``tt_wcs``, which
+are corners of ``benches/long.toml``. The runs at the crossings of 3.6 V and
+-40 C and of 3.0 V and 90 C are of the follower-cascode reference with its
+1.4 VBE multiplier and of the node sets chosen by supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 3.6 V, -40 C (``--corner fast_hot --at temp=-40``)
+     - ss, 3.0 V, 90 C (``--corner slow_cold --at temp=90``)
+     - ff, 3.0 V, 90 C (``--corner fast_hot --at vdd=3.0``)
+   * - tia_overload
+     - largest VCE 1.538 V, largest gate voltage 2.59 V
+     - largest VCE 1.547 V, largest gate voltage 2.38 V
+     - largest VCE 1.452 V, largest gate voltage 2.38 V
+   * - tia_twotone
+     - OIP3 +36.6 dBm, level spread 0.41 dB, smallest VCE 0.50 V, smallest
+       follower current 3.07 mA
+     - OIP3 +28.6 dBm, level spread 0.60 dB, smallest VCE 0.43 V, smallest
+       follower current 2.82 mA
+     - OIP3 +29.5 dBm, level spread 0.45 dB, smallest VCE 0.46 V,
+       smallest follower current 4.43 mA
+   * - tia_loop
+     - phase margin 90.3 deg, open-loop gain 52.9 dB
+     - phase margin 92.1 deg, open-loop gain 48.5 dB
+     - phase margin 90.9 deg, open-loop gain 49.6 dB
+   * - bias_loop
+     - not run
+     - smallest margin 61.1 deg, rail regulator in dropout (gain 0.05)
+     - smallest margin 58.4 deg, rail regulator in dropout (gain 0.05)
+   * - startup
+     - 0.36 us
+     - 4.96 us
+     - 4.95 us
+
+Start-up is the later of a 1 us and a 100 us supply ramp, counted from the
+supply reaching 90 %. At ss, 3.0 V, 90 C bias_loop also ran at 3.05, 3.1 and
+3.2 V and gave 61.0 to 61.1 deg, with the rail regulator at 102.5 deg at
+3.2 V. Because of the rows at -40 C, the command at ff, 3.0 V, 90 C also ran
+tia_overload and tia_twotone at ff, 3.0 V, -40 C, which gave a largest VCE of
+1.481 V at the absolute maximum input and an OIP3 of +32.6 dBm with a level
+spread of 0.62 dB.
+
+Before the fix, tia_overload gave 1.615 V at ff, 3.6 V, -40 C, tia_twotone
+found no operating point there, and tia_overload and tia_loop found none at
+ss, 3.0 V, 90 C. Design failures gives the causes under "Overload at ff,
+3.6 V and -40 C", "Two-tone operating point at ff, 3.6 V and -40 C" and
+"Operating point at ss, 3.0 V, 90 C". Those cases are kept in CI
+as the rows tia_overload_vce_fast_cold, tia_oip3_level_spread_fast_cold,
+tia_overload_vce_slow_hot and tia_phase_margin_slow_hot. The start-up at ff,
+3.6 V, -40 C is the row bias_startup_fast_cold, and the low supplies of
+bias_loop the row bias_loop_phase_margin_low_supply.
+
+bias_loop at ss, -40 C and 3.05, 3.1 and 3.2 V (``--corner slow_cold --at
+vdd=3.05,3.1,3.2``) gives 58.1 deg at each supply after the fix. The rail
+regulator's largest gain is 0.06 at 3.05 V, and it has 101 deg at 3.1 V and
+124 deg at 3.2 V.
+
+The runs at the passive corners below are of the reference with two VBE,
+before the fix, and have not been repeated.
 
 .. list-table::
    :header-rows: 1
@@ -136,13 +223,6 @@ of ``benches/long.toml``.
    * - Crossing
      - Command
      - Figures
-   * - ff, 3.6 V, -40 C
-     - ``signoff sim signoff/ilomix.toml tia_overload --corner fast_hot --at temp=-40``
-     - largest VCE 1.615 V (misses 1.6 V), largest gate voltage 2.59 V
-   * - ff, 3.6 V, -40 C
-     - the same with tia_twotone
-     - no operating point (gmin and source stepping and the transient
-       operating point fail)
    * - tt, bcs passives
      - ``signoff sim benches/long.toml tia_overload --corner tt_bcs``
      - largest VCE 1.563 V, largest gate voltage 2.37 V
@@ -157,17 +237,5 @@ of ``benches/long.toml``.
      - ``signoff sim benches/long.toml tia_twotone --corner tt_wcs``
      - OIP3 +33.2 dBm, level spread 0.60 dB, smallest VCE 0.42 V, smallest
        follower current 2.11 mA
-   * - ff, 3.6 V, -40 C and 27 C
-     - ``signoff sim signoff/ilomix.toml startup --corner fast_hot --at temp=-40``
-     - settled 0.36 us after the supply reached 90 % at -40 C, 0.40 us at
-       27 C, from a 1 us and a 100 us ramp
-   * - ss, -40 C at 3.05, 3.1 and 3.2 V
-     - ``signoff sim signoff/ilomix.toml bias_loop --corner slow_cold --at vdd=3.05,3.1,3.2``
-     - smallest margin 58.1 deg at each supply; the rail regulator's largest
-       gain is 0.06 at 3.05 V, and it has 101 deg at 3.1 V and 124 deg at 3.2 V
 
-The case at ff, 3.6 V, -40 C is kept in CI as the row bias_startup_fast_cold,
-and the low supplies as bias_loop_phase_margin_low_supply. The overload miss
-and the missing operating point of tia_twotone at ff, 3.6 V, -40 C are open
-on ``signoff/pending`` (crossings). The TIA benches have not run at ss, 3.0
-V, 90 C or ff, 3.0 V, 90 C, nor at sf and fs.
+The TIA benches have not run at sf or fs.

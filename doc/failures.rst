@@ -346,6 +346,23 @@ cascodes 2.3 K short. Fix: above a 3.45 V supply the TIA node sets take the
 values of ff, 3.6 V, -40 C, which converge at ff, 3.6 V, 90 C too. tia_twotone
 now gives +36.6 dBm and a 0.41 dB level spread at that crossing.
 
+Operating point at ss, 3.0 V, 90 C
+----------------------------------
+
+tia_overload and tia_loop found no operating point at ss, 3.0 V, 90 C
+(`signoff sim signoff/ilomix.toml tia_overload --corner slow_cold --at
+temp=90`), while tia_twotone converged there. Node sets taken from the
+operating point at that crossing converged at once, and so did the slow_cold
+values, which also converge at ff, 3.0 V, 90 C and at slow_cold itself. Fix:
+below a 3.25 V supply the TIA node sets take the slow_cold values, as the bias
+node sets already did. tia_overload then gives 1.547 V and tia_loop 92.1 deg
+there.
+
+bias_loop at ff, 90 C and 3.05 V, a case that no row asks for, finds no
+operating point from the slow_cold values of its node sets, while it converges
+at 3.0, 3.1 and 3.2 V. Fix still open: node sets chosen by process as well as
+by supply, as under "Bias loops at 3.2 V and slow_cold".
+
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
 
