@@ -76,7 +76,7 @@ XQB1 RCB RCB RB1 VSS npn13G2 Nx=1 selft=1e-6
 XRB RB1 RB2 VSS rppd w=1u l=105u ; 0.55 V of PTAT over two VBE
 XQB2 RB2 RB2 VSS VSS npn13G2 Nx=1 selft=1e-6
 
-* follower cascode base reference, VCM plus 1.4 VBE plus 0.53 V
+* follower cascode base reference, VCM plus 1.4 VBE plus 0.52 V
 * The VBE part makes it fall with temperature, so the follower and its
 * cascode share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and
 * -40 C. Two whole VBE fell too far: at 3.6 V and -40 C the follower took

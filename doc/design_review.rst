@@ -136,7 +136,7 @@ slow_cold, fast_hot) unless the row says otherwise.
      - The maximum RF input is two tones of -15 dBm each (peak envelope
        -9 dBm). lo_drive applies a single tone at that peak level. Each
        follower collector is held by an npn cascode whose base is driven
-       by a PMOS output stage to 1.05 times VCM plus 1.4 VBE and 0.53 V, or
+       by a PMOS output stage to 1.05 times VCM plus 1.4 VBE and 0.52 V, or
        to VDD where the supply is lower, so the two share VDD - VCM.
      - Row npn_breakdown with the maximum input applied. Rows
        dr12_tia_min_vce and tia_overload_vce.

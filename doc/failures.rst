@@ -323,7 +323,7 @@ reference by 55 mV left 1.57 V at -40 C and put the cascode at 1.56 V at
 90 C.
 
 Fix: the reference is VCM plus a VBE multiplier of 1.4 VBE (XQF1 with 30 and
-75 kohm of rhigh) plus 0.53 V, so it falls less with temperature and moves
+75 kohm of rhigh) plus 0.52 V, so it falls less with temperature and moves
 the follower's collector down by about 0.1 V at -40 C and little at 90 C.
 tia_overload now gives 1.538 V at ff, 3.6 V, -40 C and 1.549, 1.530 and
 1.523 V at tt, slow_cold and fast_hot. At 3.0 V and -40 C the base now sits
