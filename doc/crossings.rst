@@ -197,14 +197,18 @@ supply reaching 90 %. At ss, 3.0 V, 90 C bias_loop also ran at 3.05, 3.1 and
 3.2 V. Because of the rows at -40 C, the command at ff, 3.0 V, 90 C also ran
 tia_overload and tia_twotone at ff, 3.0 V, -40 C, which gave a largest VCE of
 1.481 V at the absolute maximum input and an OIP3 of +32.6 dBm with a level
-spread of 0.62 dB.
+spread of 0.62 dB. At tt, 3.3 V, -40 C (``--corner tt --at temp=-40``)
+tia_twotone gives +34.8 dBm, a 0.53 dB level spread, 0.47 V of smallest VCE
+and 2.20 mA of smallest follower current, and tia_overload 1.529 V. At tt,
+3.3 V, 90 C tia_overload gives 1.562 V and tia_loop 90.8 deg.
 
 Before the fix, tia_overload gave 1.615 V at ff, 3.6 V, -40 C, tia_twotone
 found no operating point there, and tia_overload and tia_loop found none at
-ss, 3.0 V, 90 C. Design failures gives the causes under "Overload at ff,
-3.6 V and -40 C", "Two-tone operating point at ff, 3.6 V and -40 C" and
-"Operating point at ss, 3.0 V, 90 C". Those cases are kept in CI
-as the rows tia_overload_vce_fast_cold, tia_oip3_level_spread_fast_cold,
+ss, 3.0 V, 90 C, and tia_twotone found none at tt, 3.3 V, -40 C. Design
+failures gives the causes under "Overload at ff, 3.6 V and -40 C", "Two-tone
+operating point at ff, 3.6 V and -40 C" and "Operating point at ss, 3.0 V, 90
+C". The cases at ff, 3.6 V, -40 C and at ss, 3.0 V, 90 C are kept in CI as
+the rows tia_overload_vce_fast_cold, tia_oip3_level_spread_fast_cold,
 tia_overload_vce_slow_hot and tia_phase_margin_slow_hot. The start-up at ff,
 3.6 V, -40 C is the row bias_startup_fast_cold, and the low supplies of
 bias_loop the row bias_loop_phase_margin_low_supply.

@@ -363,6 +363,13 @@ operating point from the slow_cold values of its node sets, while it converges
 at 3.0, 3.1 and 3.2 V. Fix still open: node sets chosen by process as well as
 by supply, as under "Bias loops at 3.2 V and slow_cold".
 
+tia_twotone at tt, 3.3 V, -40 C, which no row asks for and which had not run
+before, found no operating point from the typical node sets with its
+tightened tolerances. An expression with ``temper`` inside a ``.nodeset``
+stops ngspice, so the sets cannot be chosen by temperature. Fix: between 3.25
+and 3.45 V the TIA node sets take the values of tt, 3.3 V, -40 C, which
+converge at 27 C and 90 C as well.
+
 Follower current and the intercept at the maximum input
 -------------------------------------------------------
 
