@@ -76,23 +76,27 @@ XQB1 RCB RCB RB1 VSS npn13G2 Nx=1 selft=1e-6
 XRB RB1 RB2 VSS rppd w=1u l=105u ; 0.55 V of PTAT over two VBE
 XQB2 RB2 RB2 VSS VSS npn13G2 Nx=1 selft=1e-6
 
-* follower cascode base reference, VCM plus two VBE plus 0.1 V
-* Two VBE make it fall with temperature, so the follower and its cascode
-* share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and -40 C.
+* follower cascode base reference, VCM plus 1.4 VBE plus 0.52 V
+* The VBE part makes it fall with temperature, so the follower and its
+* cascode share 3.6 V at 90 C and the follower keeps its VCE at 3.0 V and
+* -40 C. Two whole VBE fell too far: at 3.6 V and -40 C the follower took
+* 1.615 V at the absolute maximum input while its cascode had 1.42 V.
 XMPF FREF VD VDD VDD sg13_hv_pmos w=20u l=2u ; 20 uA, drops out to VDD at low supply
-XRF FREF FC1 VSS rppd w=1u l=19u ; 5 kohm
-XQF1 FC1 FC1 FC2 VSS npn13G2 Nx=1 selft=1e-6
-XQF2 FC2 FC2 VCM VSS npn13G2 Nx=1 selft=1e-6
+XRF FREF FC1 VSS rppd w=1u l=100u ; 26 kohm
+XQF1 FC1 FCB VCM VSS npn13G2 Nx=1 selft=1e-6 ; VBE multiplier, 10 uA
+XRFM FC1 FCB VSS rhigh w=1u l=22u ; 30 kohm over 75 kohm sets 1.4 VBE, one material keeps the ratio
+XRFN FCB VCM VSS rhigh w=1u l=55u
 
 * follower cascode base buffer
-* The divider gives a gain of 1.05, so the output reaches the rail once the
-* reference drops out at 3.0 V and cold. The loop is broken at FCASCO.
+* The divider gives a gain of 1.05, so the output sits within 0.05 V of VDD
+* at 3.0 V and -40 C and reaches the rail once the reference drops out below
+* it. The loop is broken at FCASCO.
 XMFT FT VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
 XMFA FO FREF FT VSS sg13_hv_nmos w=10u l=1u
 XMFB FM FFB FT VSS sg13_hv_nmos w=10u l=1u
 XMFC FM FM VDD VDD sg13_hv_pmos w=10u l=1u
 XMFD FO FM VDD VDD sg13_hv_pmos w=10u l=1u
-XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD at cold
+XMFO FCASCO FO VDD VDD sg13_hv_pmos w=160u l=0.5u ng=16 ; within 10 mV of VDD in dropout
 XRFA VFCASC FFB VSS rppd w=1u l=5.2u ; 1.42 kohm
 XRFB FFB VSS VSS rppd w=1u l=110u ; 28.6 kohm
 XCF FCASCO FO cap_cmim w=52u l=52u ; 4 pF Miller capacitor
