@@ -127,13 +127,10 @@ XMG GX GX VCM VSS sg13_hv_nmos w=90u l=0.45u ng=6 ; replica switch at 0.1 uA W/L
 Xdec_g0 VG0 VSS cap_cmim w=80u l=80u
 
 * LO chain rail reference, riding on VSSL
-* The span is 2.9 V, not 3.05 V, because VSSL sags by about 0.25 V for tens of
-* ns when the LO stops and the chain's current falls faster than the shunt
-* loop follows.
 XMPR RREF PG VDD VDD sg13_hv_pmos w=20u l=2u
 XRRF RREF RRX VSS rppd w=1u l=60u ; PTAT part that cancels the VBE slope
 XQRR RRX RRX VSSL VSS npn13G2 Nx=1 selft=1e-6
-XRDA VDD TAP VSS rhigh w=2u l=53.8u ; taps 0.365 of the span, 2.9 V
+XRDA VDD TAP VSS rhigh w=2u l=58u ; taps 0.35 of the span
 XRDB TAP VSSL VSS rhigh w=2u l=31u
 
 * rail error amplifier

@@ -38,9 +38,8 @@ slow_cold, fast_hot) unless the row says otherwise.
        against 1.8 V of VTn plus VTp. Its edges take 280 to 425 ps against
        a 187 ps half period at 2.68 GHz, so the switches barely turn on.
      - Blocks the design (gain_2g7 fails at slow_cold)
-     - VSSL is regulated to the higher of VSS and VDD - 2.9 V, so the span
-       stays near 2.9 V (3.05 V in the plan, lowered for the rail's sag when
-       the LO stops). Eight stages at fanout near 1.35 give edges within
+     - VSSL is regulated to the higher of VSS and VDD - 3.05 V, so the span
+       stays near 3.0 V. Eight stages at fanout near 1.35 give edges within
        140 ps.
      - Row gain_2g7 at slow_cold. mixer_2g7 prints the edge time
        (gate_edge_ps). Rows lo_gate_edge_2g7 and lo_gate_edge_2g7_ss_hot
@@ -99,7 +98,7 @@ slow_cold, fast_hot) unless the row says otherwise.
      - Asks for margin
      - Not adopted as proposed. The kit's own 3.3 V I/O level shifters use
        sg13_hv at 0.45 um with full gate swing. The chain's gates see its
-       2.9 V span and their edges' overshoot, also when the LO stops.
+       3.05 V span and their edges' overshoot in normal operation.
      - Rows hv_gate_stress and lo_gap_gate_stress at every corner, 3.6 V at
        fast_hot.
    * - DR-8
@@ -128,10 +127,9 @@ slow_cold, fast_hot) unless the row says otherwise.
        about 1.8 V. A block run that started latched gave at most 3.00 V at
        slow_cold.
      - Every lo_drive run starts from the operating point without LO, where
-       the chain sits at its threshold (a half-span first edge). lo_gap
-       stops the LO for 20 ns, after which the back stages of the chain rest
-       at a rail, so its restart is the full first edge. Both count in
-       vgs_max_v (rows hv_gate_stress and lo_gap_gate_stress).
+       the chain sits at its threshold (a half-span first edge), and lo_gap
+       stops the LO for 20 ns and starts it again. Both count in vgs_max_v
+       (rows hv_gate_stress and lo_gap_gate_stress).
    * - DR-11
      - At 3.6 V and 90 C a follower with one diode in series with its
        collector rests at 1.4 V collector to emitter, so a modest RF input
@@ -240,17 +238,17 @@ what now covers it.
        has settled at its threshold is carried a whole coupled span past a
        rail.
      - Blocks the design
-     - Stages 4 to 8 are DC-coupled, and the span is lowered to 2.9 V for
-       the rail's sag when the chain's current falls (doc/failures.rst has
-       the three attempts).
+     - Open after three attempts (doc/failures.rst). DC coupling behind the
+       front stages removed the case but stalled the chain under mismatch at
+       ss, 3.0 V, 90 C, so the coupled chain is kept.
      - lo_gap stops the LO for 20 ns and starts it again (row
-       lo_gap_gate_stress at every corner).
+       lo_gap_gate_stress at every corner, open on ``signoff/pending``).
    * - C-2
      - At ss, 3.0 V, 90 C the chain misses cycles for about 10 ns after the
        LO starts, and a coupled stage-8 input reached 3.30 V.
      - Loses margin
-     - Stage 8 is no longer coupled.
-     - lo_drive (row hv_gate_stress) and the LO path crossing runs.
+     - None yet. The case is the start from idle at the speed corner.
+     - lo_gap at ss, 3.0 V, 90 C (doc/crossings.rst).
    * - C-3
      - chain_edge drives the chain with 1 V peak to peak, while the
        limiter's collector loads swing 0.7 V, so its edges read fast.
@@ -269,10 +267,9 @@ what now covers it.
      - Without LO every inverter of the old chain idled at its threshold and
        drew 41 mA at tt and 55 mA at ff, 3.6 V, -40 C.
      - Note, current without LO is not specified
-     - With stages 4 to 8 DC-coupled the back stages rest at a rail once
-       the LO has run, and the chain drew 10 to 20 mA during the LO pause
-       of lo_gap at fast_hot.
-     - lo_gap records the chain's current.
+     - None. The chain's current late in an LO pause is printed for the
+       datasheet.
+     - lo_gap prints it (pause_chain_current_ma).
    * - C-6
      - The routes from the chain to the quad are drawn in neither block and
        carried no wire load.
@@ -283,8 +280,9 @@ what now covers it.
      - The chain idles at its threshold, 0.09 to 0.17 V below mid-span, and
        the self-bias time constants are 5 to 10 ns, not the plan's few ns.
      - Note
-     - The netlist and README say threshold. Only the three front stages
-       are coupled now, with 8 kohm and 5 to 7 ns.
+     - The netlist and README say threshold. The front stages keep 8 kohm
+       for the operating point at slow_cold, and stages 5 and 8 need their
+       slow self-bias for the first LO pulse after idle.
      - lo_path settles within its record at every corner.
 
 No fault was found in the parity: with eight stages LIMP drives LOP and LIMN

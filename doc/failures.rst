@@ -50,9 +50,8 @@ and 0.32 V at tt, slow_cold, fast_hot and ss 3.0 V 90 C, and 0.30 to 0.34 V
 over 8 mismatch samples at tt. A self-bias time constant
 of about 10 ns at the last two coupled stages in place of 4 ns and 3 ns
 settled later and gave 140 ps in the seven-stage cut, so the short ones were
-kept then. Two later entries change the back of this chain: the slower
-self-bias of the gate stress at slow_cold, then DC coupling of stages 4 to 8
-for the gate stress when the LO stops.
+kept then. A later entry slows the self-bias of stages 5 and 8 for the gate
+stress at slow_cold.
 
 Operating point with the eight-stage chain at slow_cold
 -------------------------------------------------------
@@ -509,7 +508,8 @@ point of the chain is fragile (see the entry on the operating point above).
 The drawn chain converges in lo_path and lo_drive at the CI corners. On the
 extracted chain lo_drive then gave 3.22 V at tt, 3.13 V at slow_cold and
 3.22 V at fast_hot as the largest gate voltage of any sg13_hv device. The
-next entry replaces this fix: stages 5 and 8 are no longer AC-coupled.
+next entry shows that the same coupled inputs are overstressed when the LO
+stops.
 
 Chain gate stress when the LO stops
 -----------------------------------
@@ -522,37 +522,52 @@ them the self-bias pulls the coupled input of stage 8 to its threshold. The
 next full edge then carries it a whole coupled span past a rail. A copy of
 the LO path with the LO off for 20 ns gave 3.56 V at slow_cold. A run of the
 LO path with the schematic chain (LO at 0 dBm and 1.98 GHz, off from 24 to 64
-periods) gave 3.53 V on the stage-8 inputs P8I and N8I at slow_cold.
+periods) gave 3.53 V on the stage-8 inputs P8I and N8I at slow_cold. The new
+bench lo_gap (LO at +6 dBm, paused for 40 periods) and the row
+lo_gap_gate_stress hold the case at every corner. On the kept chain lo_gap
+gives 4.11 V at tt, 3.75 V at slow_cold and 3.91 V at fast_hot.
 
 Cause: a coupled input behind DC gain can settle at its threshold while its
 driver rests at a rail. The bound is the threshold plus or minus the whole
-coupled swing, about 4.3 V at 3.0 V, whatever the self-bias time constant.
+coupled swing, about 4.3 V at 3.0 V with a coupling ratio near 0.88, whatever
+the self-bias time constant. A ratio of 0.55 or less would bound it within
+3.3 V, at the cost of the stage's drive.
 
 Attempts, each with the same LO pause:
 
-1. Stages 5 and 8 self-biased slowly (8 and 3 kohm, above). This only slows
-   the sag: 3.53 V at slow_cold.
+1. Stages 5 and 8 self-biased slowly (8 and 3 kohm, the entry above). This
+   only slows the sag: 3.53 V at slow_cold.
 2. Every stage AC-coupled and self-biased (0.8 to 2.4 pF, 8 kohm, 3 kohm at
    stage 8), so that no DC gain sits between two couplings: 3.65 V at tt and
    fast_hot, and the LO path found no operating point at ss, 3.0 V, 90 C.
 3. Only the three small-signal stages at the front AC-coupled, stages 4 to 8
    DC-coupled, so every node behind the front is an inverter output within
-   the rails: 3.16 V at slow_cold with the schematic chain. With the drawn
-   chain, the new bench lo_gap (LO at +6 dBm, paused for 40 periods) gave
-   3.36 V at tt and 3.40 V at fast_hot. Behind the front the stages now rest
-   at a rail without LO, so the chain's current falls from 36 mA to 10 to
-   20 mA when the LO stops, faster than the shunt loop of the rail regulator
-   follows. VSSL sagged from 0.49 V to 0.29 V at fast_hot for about 20 ns,
-   and the span grew to 3.29 V.
+   the rails: 3.16 V at slow_cold with the schematic chain, but lo_gap with
+   the drawn chain gave 3.36 V at tt and 3.40 V at fast_hot. Behind the front
+   the stages then rest at a rail without LO, so the chain's current falls
+   from 36 mA to 10 to 20 mA when the LO stops, faster than the shunt loop of
+   the rail regulator follows. VSSL sagged from 0.49 V to 0.29 V at fast_hot
+   for about 20 ns, and the span grew to 3.29 V. A Miller capacitor of
+   15 pF in place of 5.4 pF on the regulator gave 3.35 and 3.37 V. With the
+   span lowered from 3.05 V to 2.9 V lo_gap gave 3.25, 3.13 and 3.26 V at tt,
+   slow_cold and fast_hot, but at ss, 3.0 V, 90 C the five DC-coupled stages
+   then ran at 57.6 % duty with 130.8 ps edges, and four mismatch samples
+   there stalled the chain (8 to 15 mA of chain current, edges up to 2 ns,
+   overlap margin down to -1.28 V). On the 3.05 V span, with schematic
+   chains, three of four samples there gave 46 to 56 % duty and the fourth
+   found no operating point, while the chain of attempt 1 gave 117 to 119 ps
+   and 54 to 55 % in four samples. Coupling stage 4 as well, so that four
+   stages are DC-coupled behind the front, gave 3.23 to 3.24 V in lo_gap on
+   the 2.9 V span, but two of four samples at ss, 3.0 V, 90 C still stalled
+   or slowed (277 ps and 1.9 ns edges).
 
-Fix: attempt 3 with the regulated span lowered from 3.05 V to 2.9 V (the
-divider tap of the rail reference), which keeps the span within 3.3 V during
-the sag. lo_gap with the drawn chain gave 3.25 V at tt and 3.26 V at
-fast_hot, and the LO path at ss, 3.0 V, 90 C gave 115.7 ps gate edges and
-0.33 V of overlap margin. The row lo_gap_gate_stress holds the case at
-every corner. The front now idles at its threshold and the back stages rest
-at a rail, so the quad sees a full first edge after an idle spell, as the
-coupling ratio of its gates was chosen for (DR-10).
+The chain of attempt 1 is kept, on the 3.05 V span, because a chain that
+stops at ss, 3.0 V, 90 C on ordinary mismatch fails at a corner of the
+specified range, while the gate stress of the kept chain comes only when the
+LO stops. The row lo_gap_gate_stress is open on
+``signoff/pending`` with its figures. What is left is a coupling of 0.55 or
+less at stage 8 with a wider last stage, or a rail regulator whose span holds
+when the chain's current falls, each a change of the plan.
 
 TIA headroom in the whole mixer
 -------------------------------

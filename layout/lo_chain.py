@@ -12,6 +12,8 @@ COUPLING = {              # stage: MIM side, resistor kind, w, l
     1: (20.0, "rhigh", 0.5, 2.4),
     2: (20.0, "rhigh", 0.5, 2.4),
     3: (23.0, "rhigh", 0.5, 2.4),
+    5: (25.8, "rhigh", 0.5, 2.4),
+    8: (40.0, "rppd", 1.0, 11.2),
 }
 GAP = 5.0                 # before each stage, holds its risers
 EDGE = 3.0                # left of the first gap, holds the rail straps

@@ -9,7 +9,7 @@ amplifier (TIA). The TIA sets the linearity. It avoids common-mode feedback by
 bleeding three quarters of its collector current through PMOS sources, and a
 slow replica servo holds its output common mode at VCM. The LO path squares a
 50 ohm sine of -3 to +6 dBm into two overlapping phases with an inverter chain
-of thick-oxide devices running on a regulated 2.9 V span.
+of thick-oxide devices running on a regulated 3.05 V span.
 
 ```
  RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
@@ -57,8 +57,9 @@ The same run gave 0.36 V of overlap margin and 118 ps at ss, 3.0 V, 90 C
 (lo_path), and eight mismatch samples at tt gave margins of 0.28 to 0.34 V.
 Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
 whole-mixer two-tone run `make im3` (transistors, extracted quad and chain)
-ran on the cut before the last change of the chain, whose stages 5 and 8 were
-still AC-coupled on a 3.05 V span; its IF path is the one in this revision.
+ran on an earlier cut: its chain had 2 um rails and no wire load on LOP and
+LON, and its TIA took the follower-cascode base from VCM + 2 VBE + 0.1 V
+scaled by 1.05, which sets the followers' headroom and not the gain.
 Tones at 2.000 and 2.005 GHz, LO at 1.98 GHz, settled for 150 ns and recorded
 for 200 ns, gave these products at the IF with a one-tone run beside each.
 
@@ -89,20 +90,18 @@ the design review asks for, while the TIA bench at the same input gives
 ## How it meets the device limits
 
 The sg13_hv gates are meant to stay within 3.3 V. The LO chain runs between
-VDD and VSSL, a rail that the bias block regulates to VDD - 2.9 V, so a chain
-gate sees the span and the overshoot of its edges. Only the three
-small-signal stages at the front of the chain are AC-coupled. Behind them
-every node is an inverter output within the rails, because a coupled input
-behind DC gain can settle at its threshold while its driver rests at a rail,
-as it does when the LO stops, and the next full edge then carries it a whole
-coupled span past a rail. The span is 2.9 V rather than 3.05 V because VSSL
-sags by about 0.25 V for some tens of ns when the LO stops and the chain's
-current falls. The switch gates are AC-coupled from the chain and biased at
-VG0, so they swing around VG0 while the channel sits at VCM, and their
-coupling ratio of about 0.58 keeps a full first edge after an idle spell
-within the limit. lo_drive starts every run from the operating point without
-LO, with the chain at its threshold, and lo_gap stops the LO for 20 ns and
-starts it again, with the back of the chain resting at a rail.
+VDD and VSSL, a rail that the bias block regulates to VDD - 3.05 V, so a
+chain gate sees the span and the overshoot of its edges. The switch gates are
+AC-coupled from the chain and biased at VG0, so they swing around VG0 while
+the channel sits at VCM, and their coupling ratio of about 0.58 keeps a full
+first edge after an idle spell within the limit. lo_drive starts every run
+from the operating point without LO, with the chain at its threshold, and
+stays within the limit at every corner. When the LO stops, though, the
+AC-coupled inputs of stage 8 exceed it: the DC-coupled stages before them
+turn the front's slow drift into single full edges, and a coupled input that
+has settled at its threshold is carried a whole coupled span past a rail.
+lo_gap, which stops the LO for 20 ns, measures that case, and it is open on
+`signoff/pending` after three attempts (doc/failures.rst).
 
 Every npn13G2 stays below its 1.6 V BVCEO. The TIA pair and the limiter pair
 are cascoded, the TIA followers carry an npn cascode whose base is driven
@@ -125,7 +124,7 @@ extraction and one row on the block alone.
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
 | quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
-| lo_chain | 186.9 x 124.9 um | 23,353 um2 | worst gate edge at 2.68 GHz 114 ps | `signoff/lo_chain.toml` |
+| lo_chain | 186.9 x 158.9 um | 29,707 um2 | worst gate edge at 2.68 GHz 113 ps | `signoff/lo_chain.toml` |
 
 The quad's four switches are split into two segments each, placed
 mirror-symmetric in one row so that every switch, and so each phase pair,
@@ -149,10 +148,10 @@ plateau-to-plateau swing of LOP and LON.
 
 | Corner | Worst edge | Swing |
 |---|---|---|
-| tt | 113.7 ps | 2.84 V |
-| slow_cold | 115.0 ps | 2.80 V |
-| fast_hot | 112.8 ps | 2.84 V |
-| slow_cold at 90 C | 119.2 ps | 2.55 V |
+| tt | 112.7 ps | 2.87 V |
+| slow_cold | 114.6 ps | 2.80 V |
+| fast_hot | 112.4 ps | 2.86 V |
+| slow_cold at 90 C | 118.6 ps | 2.52 V |
 
 ## TIA and bias block
 
@@ -166,10 +165,10 @@ absolute maximum RF input is two tones of -5 dBm (peak envelope +1 dBm), 10
 dB above the maximum input. The output clips there, and no device exceeds its
 limit.
 
-With the 2.9 V span the rail regulator keeps its loop at 3.0 V and -40 C
-(104 deg at 0.28 MHz). bias_loop prints, for a loop that never reaches a
-gain of one, its largest gain, and judges the margin of the loops that do.
-Project rows also judge the loops at 3.05, 3.1 and 3.2 V.
+At slow_cold and 3.0 V the rail regulator is in dropout, so bias_loop prints
+its largest gain and judges the margin of the loops that reach a gain of one.
+Project rows judge the loops at 3.05, 3.1 and 3.2 V, as the regulator leaves
+dropout.
 
 ## Ports
 
