@@ -24,7 +24,7 @@ set stress_icnx = -1
 set stress_vgs = -1
 
 save i(vchain)
-tran 5p 60n 0 5p
+tran 5p 50n 0 5p
 .include "$ROOT/benches/lo_stress.spi"
 
 * Take the chain's current late in the pause

@@ -3,6 +3,10 @@
 * subcircuit, so that the stress probes can walk it.
 .include "$ROOT/cells/balun_rf.spice"
 
+* Shunt every node with 1 Tohm: without it gmin stepping found the turn-on
+* replica's node singular, and the operating point failed at slow_cold.
+.options rshunt=1e12
+
 .param plo = -3
 .param flo = 2.68e9
 .param vlo = 'sqrt(8*50*1e-3*pow(10, plo/10))'

@@ -7,8 +7,9 @@ corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and
 HBT) and fast_hot (ff, 3.6 V, 90 C, bcs). A crossing keeps the process and
 passives of a CI corner and moves its temperature or supply with ``--at``.
 The skewed processes and the typical devices with extreme passives are
-corners of ``benches/long.toml``, which CI does not run. Every figure here
-comes from the schematic.
+corners of ``benches/long.toml``, which CI does not run. The LO path runs
+take the extracted chain and quad; every other figure here comes from the
+schematic.
 
 You repeat a run with the command in its row, from the project root, for
 example ``signoff sim signoff/ilomix.toml lo_path --corner slow_cold --at
@@ -19,10 +20,12 @@ LO path
 
 lo_path drives the LO amplifier, the limiter, the chain and the quad with the
 bias block from a 50 ohm source at -3 dBm. The gate edge and the overlap
-margin are taken at 2.68 GHz, the chain current at 1.98 GHz. The runs at the
-CI corners and at ss, 3.0 V, 90 C are of the final chain. The other
-crossings ran on the cut before it, whose first three stages had a 5.5 kohm
-self-bias in place of 8 kohm.
+margin are taken at 2.68 GHz, the chain current at 1.98 GHz, and the duty is
+the one furthest from half over 0.68, 1.98 and 2.68 GHz. The chain and the
+quad are their extracted netlists, the other blocks schematics. Every run in
+this table is of the chain in this revision (8 um rails, 20 fF on LOP and
+LON), and the command of each is ``signoff sim signoff/ilomix.toml lo_path``
+or ``signoff sim benches/long.toml lo_path`` with the options given.
 
 .. list-table::
    :header-rows: 1
@@ -35,54 +38,56 @@ self-bias in place of 8 kohm.
      - Chain current
    * - ss, 3.0 V, 90 C
      - ``--corner slow_cold --at temp=90``
-     - 119.5 ps
-     - 0.32 V
-     - 55.2 %
-     - 32.4 mA
+     - 117.4 ps
+     - 0.35 V
+     - 54.6 %
+     - 30.2 mA
    * - ff, 3.0 V, 90 C
      - ``--corner fast_hot --at vdd=3.0``
-     - 110.4 ps
+     - 106.6 ps
      - 0.39 V
-     - 52.6 %
-     - 38.2 mA
+     - 52.4 %
+     - 34.4 mA
    * - ff, 3.6 V, -40 C
      - ``--corner fast_hot --at temp=-40``
-     - 82.6 ps
-     - 0.28 V
-     - 52.8 %
-     - 41.9 mA
+     - 79.2 ps
+     - 0.27 V
+     - 52.6 %
+     - 36.9 mA
    * - sf, 3.3 V, 27 C
-     - plain ngspice with the kit's ``mos_sf`` libraries
-     - 104.2 ps
-     - 0.34 V
-     - 54.2 %
-     - 38.6 mA
+     - ``benches/long.toml``, ``--corner sf``
+     - 100.7 ps
+     - 0.33 V
+     - 53.9 %
+     - 34.7 mA
    * - fs, 3.3 V, 27 C
-     - plain ngspice with the kit's ``mos_fs`` libraries
-     - 110.4 ps
+     - ``benches/long.toml``, ``--corner fs``
+     - 109.2 ps
      - 0.32 V
-     - 52.8 %
-     - 38.2 mA
+     - 52.5 %
+     - 34.6 mA
    * - tt, bcs passives
-     - plain ngspice with ``res_bcs`` and ``cap_bcs``
-     - 105.2 ps
+     - ``benches/long.toml``, ``--corner tt_bcs``
+     - 103.4 ps
      - 0.34 V
-     - 53.0 %
-     - 38.5 mA
+     - 52.8 %
+     - 34.7 mA
    * - tt, wcs passives
-     - plain ngspice with ``res_wcs`` and ``cap_wcs``
-     - 107.9 ps
-     - 0.32 V
-     - 53.8 %
-     - 38.4 mA
+     - ``benches/long.toml``, ``--corner tt_wcs``
+     - 106.5 ps
+     - 0.31 V
+     - 53.5 %
+     - 34.7 mA
 
 The rows lo_gate_edge_2g7_ss_hot and lo_overlap_2g7_ss_hot keep the case at
-ss, 3.0 V, 90 C in CI, where the first chain stopped toggling. At that
-crossing the edges at 0.68 and 1.98 GHz are 166 ps and 153 ps, because the
-rising edge creeps near the rail; the 140 ps limit is stated at 2.68 GHz.
-The sf, fs and passive runs used the lo_path deck with the kit's corner
-libraries from a scratch folder, before those corners were added to
-``benches/long.toml``.
+ss, 3.0 V, 90 C in CI (bench lo_path_2g68), where the first chain stopped
+toggling. At that crossing the edges at 0.68 and 1.98 GHz are 165 ps and
+151 ps, because the rising edge creeps near the rail; the 140 ps limit is
+stated at 2.68 GHz. Four mismatch samples there with the schematic chain gave
+117 to 119 ps and 54 to 55 % duty.
+
+lo_gap, which stops the LO for 20 ns, gave 3.87 V at ss, 3.0 V, 90 C and
+3.55 V at ff, 3.0 V, 90 C, as it misses at the CI corners (doc/failures.rst).
 
 LO amplifier
 ------------

@@ -63,6 +63,22 @@ and at 11 kohm it converges by dynamic gmin stepping in about 3 s. The chain
 keeps 8 kohm, which settles within the lo_path record at ss, 3.0 V, 90 C. The
 cause inside Newton was not isolated, so the margin is unknown.
 
+Operating point of lo_path at slow_cold
+---------------------------------------
+
+After the chain's rails were widened, the wire loads added and the
+follower-cascode reference changed, lo_path found no operating point at
+slow_cold in the CI run (dynamic and true gmin stepping, source stepping and
+the transient operating point failed), while tt and fast_hot converged. Node
+sets taken from operating-point dumps at the three corners made lo_path
+converge and then lo_gap fail, at random, and true gmin stepping reported
+the node of the turn-on replica as singular: that node is fed only by a
+current source into an NMOS diode, which is off early in the stepping. Fix:
+``.options rshunt=1e12`` in the LO path setup, a 1 Tohm shunt on every node.
+lo_path and lo_gap then converged at slow_cold with and without node sets,
+and their figures agreed with the converged runs without the shunt within
+the last printed digit.
+
 LO amplifier input match with R1 = 50 ohm
 -----------------------------------------
 
