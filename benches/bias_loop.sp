@@ -8,6 +8,9 @@ Bias block loop gains
 
 .include "$ROOT/benches/bias_nodeset.spi"
 
+* Shunt every node with 1 Tohm, for the operating point at ff, 3.05 V, 90 C
+.options rshunt=1e12
+
 Vdd vdd 0 {vdd}
 
 Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink servo shunt casco fcasco bias

@@ -197,7 +197,9 @@ are corners of ``benches/long.toml``. The runs at the crossings of 3.6 V and
      - 4.95 us
 
 Start-up is the later of a 1 us and a 100 us supply ramp, counted from the
-supply reaching 90 %. At ss, 3.0 V, 90 C bias_loop also ran at 3.05, 3.1 and
+supply reaching 90 %. bias_loop at ff, 3.05 V, 90 C (``--corner fast_hot --at
+vdd=3.05``) gives 58.4 deg since its nodes are shunted for the operating
+point. At ss, 3.0 V, 90 C bias_loop also ran at 3.05, 3.1 and
 3.2 V and gave 61.0 to 61.1 deg, with the rail regulator at 102.5 deg at
 3.2 V. Because of the rows at -40 C, the command at ff, 3.0 V, 90 C also ran
 tia_overload and tia_twotone at ff, 3.0 V, -40 C, which gave a largest VCE of
@@ -223,28 +225,35 @@ vdd=3.05,3.1,3.2``) gives 58.1 deg at each supply after the fix. The rail
 regulator's largest gain is 0.06 at 3.05 V, and it has 101 deg at 3.1 V and
 124 deg at 3.2 V.
 
-The runs at the passive corners below are of the reference with two VBE,
-before the fix, and have not been repeated.
+The skewed processes and the passive corners of ``benches/long.toml`` ran
+with the follower-cascode reference of this revision, from the command
+``signoff sim benches/long.toml tia_overload tia_twotone --corner
+sf,fs,tt_bcs,tt_wcs --samples 0``. Because of the rows with ``at``, it also
+ran each corner at -40 C (both benches) and 90 C (tia_overload).
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
-     - Command
-     - Figures
+   * - Corner
+     - tia_overload, largest VCE at 27, -40 and 90 C
+     - tia_twotone at 27 C (OIP3, level spread, smallest VCE, smallest follower current)
+     - tia_twotone at -40 C
+   * - sf, 3.3 V
+     - 1.568, 1.543, 1.584 V
+     - +33.5 dBm, 0.40 dB, 0.47 V, 3.02 mA
+     - +34.6 dBm, 0.49 dB, 0.48 V, 2.24 mA
+   * - fs, 3.3 V
+     - 1.530, 1.516, 1.540 V
+     - +33.9 dBm, 0.47 dB, 0.46 V, 2.91 mA
+     - +35.0 dBm, 0.57 dB, 0.47 V, 2.15 mA
    * - tt, bcs passives
-     - ``signoff sim benches/long.toml tia_overload --corner tt_bcs``
-     - largest VCE 1.563 V, largest gate voltage 2.37 V
+     - 1.565, 1.541, 1.579 V
+     - +34.0 dBm, 0.30 dB, 0.51 V, 3.96 mA
+     - +35.1 dBm, 0.36 dB, 0.51 V, 3.15 mA
    * - tt, wcs passives
-     - ``signoff sim benches/long.toml tia_overload --corner tt_wcs``
-     - largest VCE 1.536 V, largest gate voltage 2.38 V
-   * - tt, bcs passives
-     - ``signoff sim benches/long.toml tia_twotone --corner tt_bcs``
-     - OIP3 +33.9 dBm, level spread 0.31 dB, smallest VCE 0.51 V, smallest
-       follower current 3.94 mA
-   * - tt, wcs passives
-     - ``signoff sim benches/long.toml tia_twotone --corner tt_wcs``
-     - OIP3 +33.2 dBm, level spread 0.60 dB, smallest VCE 0.42 V, smallest
-       follower current 2.11 mA
+     - 1.537, 1.521, 1.547 V
+     - +33.3 dBm, 0.60 dB, 0.42 V, 2.12 mA
+     - +34.2 dBm, 0.76 dB, 0.43 V, 1.39 mA
 
-The TIA benches have not run at sf or fs.
+Every figure meets its row. The largest gate voltage in tia_overload lies
+between 2.37 and 2.38 V at each of these corners.

@@ -375,10 +375,13 @@ below a 3.25 V supply the TIA node sets take the slow_cold values, as the bias
 node sets already did. tia_overload then gives 1.547 V and tia_loop 92.1 deg
 there.
 
-bias_loop at ff, 90 C and 3.05 V, a case that no row asks for, finds no
-operating point from the slow_cold values of its node sets, while it converges
-at 3.0, 3.1 and 3.2 V. Fix still open: node sets chosen by process as well as
-by supply, as under "Bias loops at 3.2 V and slow_cold".
+bias_loop at ff, 90 C and 3.05 V, a case that no row asks for, found no
+operating point from the slow_cold values of its node sets, while it converged
+at 3.0, 3.1 and 3.2 V. Fix: ``.options rshunt=1e12`` in bias_loop, as in the
+LO path (see "Operating point of lo_path at slow_cold"). It then gives
+58.4 deg there, and the smallest margins at tt, slow_cold and fast_hot and at
+slow_cold with 3.05, 3.1 and 3.2 V stay 58.36, 58.13, 58.31, 58.12, 58.10
+and 58.08 deg.
 
 tia_twotone at tt, 3.3 V, -40 C, which no row asks for and which had not run
 before, found no operating point from the typical node sets with its
