@@ -627,3 +627,12 @@ overlap margin and 0.5 mW of supply power, at every corner and frequency. The mi
 tia_max (the DC state and the maximum input of tia_twotone) and
 lo_path_2g68 (the 2.68 GHz run of lo_path), which the speed-corner rows
 use too. lo_drive is the first bench of the configuration.
+
+The next clean-clone run took 1920 s, still above 30 minutes. sign-off does
+not start the benches in the order of the configuration: lo_drive at
+slow_cold started 306 s in, after the first mixer runs, and took 1447 s,
+and lo_gap (three runs of 150 to 180 s), which came last, ended the run. The
+split of tia_max added CPU time rather than saving it, because the locked
+row tia_oip3_mismatch runs the eight samples of tia_twotone anyway, so the
+two mismatch rows can go back to tia_twotone and tia_max can go. The row
+ci_time stays open.

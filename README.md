@@ -23,38 +23,46 @@ of thick-oxide devices running on a regulated 3.05 V span.
 The whole-mixer figures come from the extracted core: the quad and the LO
 chain are simulated from their layouts, extracted with capacitance only,
 while the LO amplifier, the limiter, the TIA and the bias block are
-schematics. The block figures come from the schematic. Every figure in this
-table comes from one `signoff run signoff/ilomix.toml` of this revision, run
-by `.ci/run` in a clean clone, unless its row names another run.
+schematics. The LO path figures take the extracted chain and quad too, and
+the other block figures come from the schematic. Every figure in this table
+comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run` in a
+clean clone of revision 30242b5, whose circuits are those of this revision;
+later revisions changed the bias_loop deck's node shunt and documents only.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
-| Conversion gain, 0.7 GHz | mixer_0g7 | 4.28 dB | 5.72 dB | 2.67 dB | at least 0 dB |
-| Conversion gain, 2.0 GHz | mixer_2g0 | 4.60 dB | 5.85 dB | 3.16 dB | at least 0 dB |
-| Conversion gain, 2.7 GHz | mixer_2g7 | 4.18 dB | 5.44 dB | 2.69 dB | at least 0 dB |
-| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | 0.02 dB | 0.01 dB | at most 0.5 dB |
-| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.002 dB | 0.001 dB | 0.003 dB | at most 0.2 dB (project) |
+| Conversion gain, 0.7 GHz | mixer_0g7 | 4.37 dB | 5.80 dB | 2.80 dB | at least 0 dB |
+| Conversion gain, 2.0 GHz | mixer_2g0 | 4.67 dB | 5.91 dB | 3.26 dB | at least 0 dB |
+| Conversion gain, 2.7 GHz | mixer_2g7 | 4.25 dB | 5.51 dB | 2.79 dB | at least 0 dB |
+| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | 0.02 dB | 0.02 dB | at most 0.5 dB |
+| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.001 dB | 0.000 dB | 0.002 dB | at most 0.2 dB (project) |
 | TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
-| TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.89 dB | 0.30 dB | at most 1 dB (project) |
+| TIA intercept difference between the two levels | tia_twotone | 0.43 dB | 0.89 dB | 0.31 dB | at most 1 dB (project) |
 | TIA loop phase margin | tia_loop | 91.0 deg | 91.3 deg | 90.2 deg | at least 55 deg |
 | TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB (plan) |
 | LO amplifier loop phase margin | lo_amp_loop | 56.8 deg | 58.5 deg | 53.8 deg | at least 45 deg |
 | Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
-| Bias start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 5.0 us | 0.43 us | at most 10 us |
+| Bias start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 4.98 us | 0.43 us | at most 10 us |
 | SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
-| Supply power, LO at 1.98 GHz | mixer_2g0 | 277 mW | 220 mW | 339 mW | at most 300 mW at tt |
-| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -14.2 dB | -13.7 dB | -13.9 dB | at most -10 dB |
-| Largest npn13G2 VCE | lo_drive | 1.44 V | 1.42 V | 1.54 V | at most 1.6 V |
-| Largest sg13_hv gate voltage | lo_drive | 3.26 V | 3.46 V (unmet) | 3.21 V | at most 3.3 V |
-| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.27 V (unmet) | 0.23 V (unmet) | 0.26 V (unmet) | at least 0.3 V (project) |
-| Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.45 V | 0.47 V | at least 0.3 V (project) |
+| Supply power, LO at 1.98 GHz | mixer_2g0 | 273 mW | 217 mW | 335 mW | at most 300 mW at tt |
+| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -14.2 dB | -13.6 dB | -14.0 dB | at most -10 dB |
+| Largest npn13G2 VCE | lo_drive | 1.43 V | 1.42 V | 1.53 V | at most 1.6 V |
+| Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.22 V | 3.13 V | 3.22 V | at most 3.3 V |
+| Largest sg13_hv gate voltage, LO stopped for 20 ns | lo_gap | 4.11 V (unmet) | 3.75 V (unmet) | 3.91 V (unmet) | at most 3.3 V (project) |
+| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.53 V | 0.49 V | 0.52 V | at least 0.3 V (project) |
+| Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.42 V | 0.47 V | at least 0.3 V (project) |
 | Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
 | Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | 106 ps | at most 140 ps (project) |
-| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | 0.40 V | at least 0 V (project) |
-| Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.21 V | 0.40 V | at least 0 V (project) |
+| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | 0.41 V | at least 0 V (project) |
+| Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.22 V | 0.40 V | at least 0 V (project) |
+| Chain current at 1.98 GHz, LO path | lo_path | 34.7 mA | 31.7 mA | 36.1 mA | 42 mA (plan) |
 
-The same run gave 0.36 V of overlap margin and 118 ps at ss, 3.0 V, 90 C
-(lo_path), and eight mismatch samples at tt gave margins of 0.28 to 0.34 V.
+The same run gave 117 ps of gate edge and 0.35 V of overlap margin at ss,
+3.0 V, 90 C (lo_path_2g68). Over eight mismatch samples at tt it gave a TIA
+OIP3 of +33.6 to +34.2 dBm (tia_twotone), a DC current per switch of 0.15 mA
+or less and a smallest TIA VCE of 0.43 to 0.47 V (tia_max), and an overlap
+margin of 0.29 to 0.37 V at 2.68 GHz (lo_path_2g68), all within their rows.
+
 Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
 whole-mixer two-tone run `make im3` (transistors, extracted quad and chain)
 ran on an earlier cut: its chain had 2 um rails and no wire load on LOP and
@@ -81,10 +89,9 @@ the bench holds the switches in one state and adds the folding factor pi^2/4
 (3.9 dB) of ideal square-wave commutation. It does not see the higher TIA
 noise gain during the overlap of the two LO phases, which can add about 1 dB.
 
-The smallest TIA VCE in the whole mixer (0.27 V) lies below the 0.3 V that
-the design review asks for, while the TIA bench at the same input gives
-0.46 V. The device that sets it is not found yet, and the row is open on
-`signoff/pending`. Open rows, parts not yet built and their reasons are in
+The TIA headroom in the whole mixer counts the pair, the cascodes, the
+followers and their cascodes, not the diode-connected clamp devices, which
+cannot saturate. Open rows, parts not yet built and their reasons are in
 `signoff/pending`, which `.ci/run` prints.
 
 ## How it meets the device limits
@@ -155,7 +162,7 @@ plateau-to-plateau swing of LOP and LON.
 
 ## TIA and bias block
 
-The TIA converts with about +4.6 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
+The mixer converts with about +4.7 dB at 2.0 GHz (Rf near 140 ohm). Its cascode
 base and its follower-cascode base are driven by two-stage buffers with PMOS
 outputs, so no bias line that carries base current is a high-impedance node,
 and the follower-cascode base sits within 0.05 V of VDD at 3.0 V and -40 C.
