@@ -623,16 +623,15 @@ Fix: each whole-mixer run lasts 75 ns and records its last 50 ns, one IF
 period. The records of that CI run gave the same figures from 25 to 75 ns
 as from 50 to 100 ns within 0.005 dB of conversion gain, 0.008 dB of gain
 spread over LO power, 0.006 dB of S11, 0.7 ps of gate edge, 0.005 V of
-overlap margin and 0.5 mW of supply power, at every corner and frequency. The mismatch rows run on benches of one run each:
-tia_max (the DC state and the maximum input of tia_twotone) and
-lo_path_2g68 (the 2.68 GHz run of lo_path), which the speed-corner rows
-use too. lo_drive is the first bench of the configuration.
+overlap margin and 0.5 mW of supply power, at every corner and frequency. The overlap mismatch row runs on lo_path_2g68 (the
+2.68 GHz run of lo_path), which the speed-corner rows use too. lo_drive is
+the first bench of the configuration.
 
 The next clean-clone run took 1920 s, still above 30 minutes. sign-off does
 not start the benches in the order of the configuration: lo_drive at
 slow_cold started 306 s in, after the first mixer runs, and took 1447 s,
-and lo_gap (three runs of 150 to 180 s), which came last, ended the run. The
-split of tia_max added CPU time rather than saving it, because the locked
-row tia_oip3_mismatch runs the eight samples of tia_twotone anyway, so the
-two mismatch rows can go back to tia_twotone and tia_max can go. The row
-ci_time stays open.
+and lo_gap (three runs of 150 to 180 s), which came last, ended the run. A
+bench tia_max of one run for the switch-current and headroom mismatch rows
+had added eight samples, because the locked row tia_oip3_mismatch runs the
+eight samples of tia_twotone anyway, so those rows are back on tia_twotone.
+The row ci_time stays open.

@@ -60,7 +60,9 @@ later revisions changed the bias_loop deck's node shunt and documents only.
 The same run gave 117 ps of gate edge and 0.35 V of overlap margin at ss,
 3.0 V, 90 C (lo_path_2g68). Over eight mismatch samples at tt it gave a TIA
 OIP3 of +33.6 to +34.2 dBm (tia_twotone), a DC current per switch of 0.15 mA
-or less and a smallest TIA VCE of 0.43 to 0.47 V (tia_max), and an overlap
+or less and a smallest TIA VCE of 0.43 to 0.47 V (from tia_max, a one-run
+copy of tia_twotone's DC state and maximum input, which later revisions
+dropped for tia_twotone), and an overlap
 margin of 0.29 to 0.37 V at 2.68 GHz (lo_path_2g68), all within their rows.
 
 Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
