@@ -210,9 +210,9 @@ and run the measurement tests with
 and `make signoff` runs the whole sign-off. `make im3` runs the whole mixer
 with two tones at tt and slow_cold, at -21 and -18 dBm a tone, each beside a
 one-tone run that gives the floor in the IM3 bins, and prints the IIP3 and the
-IM3 slope. It takes about an hour of CPU time and is not part of CI.
-`make probes` regenerates the stress probes of lo_drive and tia_overload
-after a netlist change, and a test fails while they are stale.
+IM3 slope. It took about 4.5 hours of CPU time (76 minutes on four cores)
+and is not part of CI. `make probes` regenerates the stress probes of
+lo_drive, tia_overload and lo_gap after a netlist change, and a test fails while they are stale.
 
 `.ci/run` installs the packages it uses, runs `make test`, draws and
 extracts the layouts, then runs `signoff run` on every configuration in
