@@ -212,7 +212,8 @@ with two tones at tt and slow_cold, at -21 and -18 dBm a tone, each beside a
 one-tone run that gives the floor in the IM3 bins, and prints the IIP3 and the
 IM3 slope. It took about 4.5 hours of CPU time (76 minutes on four cores)
 and is not part of CI. `make probes` regenerates the stress probes of
-lo_drive, tia_overload and lo_gap after a netlist change, and a test fails while they are stale.
+lo_drive, tia_overload and lo_gap after a netlist change, and a test fails
+while they are stale.
 
 `.ci/run` installs the packages it uses, runs `make test`, draws and
 extracts the layouts, then runs `signoff run` on every configuration in
