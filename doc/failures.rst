@@ -634,4 +634,4 @@ and lo_gap (three runs of 150 to 180 s), which came last, ended the run. A
 bench tia_max of one run for the switch-current and headroom mismatch rows
 had added eight samples, because the locked row tia_oip3_mismatch runs the
 eight samples of tia_twotone anyway, so those rows are back on tia_twotone.
-The row ci_time stays open.
+The clean-clone run after that took 1735 s.

@@ -26,8 +26,8 @@ while the LO amplifier, the limiter, the TIA and the bias block are
 schematics. The LO path figures take the extracted chain and quad too, and
 the other block figures come from the schematic. Every figure in this table
 comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run` in a
-clean clone of revision 30242b5, whose circuits are those of this revision;
-later revisions changed the bias_loop deck's node shunt and documents only.
+clean clone of revision 8e05906 (1735 s of wall time), whose circuits and
+benches are those of this revision; later revisions changed documents only.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
@@ -60,9 +60,7 @@ later revisions changed the bias_loop deck's node shunt and documents only.
 The same run gave 117 ps of gate edge and 0.35 V of overlap margin at ss,
 3.0 V, 90 C (lo_path_2g68). Over eight mismatch samples at tt it gave a TIA
 OIP3 of +33.6 to +34.2 dBm (tia_twotone), a DC current per switch of 0.15 mA
-or less and a smallest TIA VCE of 0.43 to 0.47 V (from tia_max, a one-run
-copy of tia_twotone's DC state and maximum input, which later revisions
-dropped for tia_twotone), and an overlap
+or less and a smallest TIA VCE of 0.43 to 0.47 V, and an overlap
 margin of 0.29 to 0.37 V at 2.68 GHz (lo_path_2g68), all within their rows.
 
 Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
