@@ -1,8 +1,8 @@
 LO chain gate edges at 2.68 GHz into the drawn quad
 * Antiphase 2.68 GHz sines of 0.7 V peak to peak through 50 ohm stand in for
 * the limiter's emitter followers, whose collector loads swing 0.7 V. The
-* chain runs between VDD and VSSL = VDD - 3.05 V (VSS where that falls
-* below it) and drives the quad, whose gates are biased at VG0 and whose channels
+* chain runs between VDD and VSSL = VDD - 3.05 V (VSS where that falls below
+* it) and drives the quad, whose gates are biased at VG0 and whose channels
 * sit at VCM. The self-bias settles within 12 ns and the edges are taken over
 * the next 8 ns.
 

@@ -1,8 +1,8 @@
 LO path through an LO pause
 * The LO at +6 dBm and 1.98 GHz stops for 40 periods and starts again. While
-* it is away the front of the chain drifts back to its threshold and the back
-* stages make single edges and rest at a rail, so the restart is a full first
-* edge. Each switch of the source falls on a zero crossing.
+* it is away the front of the chain drifts back to its threshold, and the
+* DC-coupled stages turn that drift into single edges that reach the coupled
+* inputs behind them. Each switch of the source falls on a zero crossing.
 
 .include "$ROOT/benches/lo_path.spi"
 .param plo = 6
