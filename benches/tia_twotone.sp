@@ -50,15 +50,17 @@ let ifcm_offset = 1000*((v(ifp) + v(ifn))/2 - v(vcm))
 echo "switch_dc_ma = $&switch_dc"
 echo "ifcm_offset_mv = $&ifcm_offset"
 
-* Run the two intercept levels, settle 300 ns, record 1 us
+* Run the two intercept levels, settle 100 ns, record 1 us
+* Cap the step at 0.2 ns, because at 0.25 ns the uneven steps moved the
+* lower level's intercept by 0.1 dB.
 save v(ifp) v(ifn)
-tran 0.1n 1.3u 0 0.1n
+tran 0.1n 1.1u 0 0.2n
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_small.txt ifd
 alterparam prf = -17
 reset
 save v(ifp) v(ifn)
-tran 0.1n 1.3u 0 0.1n
+tran 0.1n 1.1u 0 0.2n
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_large.txt ifd
 
@@ -68,7 +70,7 @@ reset
 
 * Save the output, the TIA nodes and the follower currents
 save v(ifp) v(ifn) v(vdd) v(xpath.xtia.xp) v(xpath.xtia.xn) v(xpath.xtia.tail) v(xpath.xtia.cp) v(xpath.xtia.cn) v(xpath.xtia.fp) v(xpath.xtia.fn) @q.xpath.xtia.xq4p1.qnpn13g2[ic] @q.xpath.xtia.xq4p2.qnpn13g2[ic] @q.xpath.xtia.xq4n1.qnpn13g2[ic] @q.xpath.xtia.xq4n2.qnpn13g2[ic]
-tran 0.1n 1.3u 0 0.1n
+tran 0.1n 1.1u 0 0.2n
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_max.txt ifd
 
