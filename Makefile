@@ -8,8 +8,10 @@ PROBES_DIR ?= benches
 # Run a layout script in a Python with the klayout module, or else in KLayout itself
 LAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r)
 BLOCKS = quad lo_chain
+RUN ?= build/signoff/ilomix
+LABEL ?= sign-off run in $(RUN)
 
-.PHONY: mixer bench test signoff probes im3 clean layout extracted pictures
+.PHONY: mixer bench test signoff probes im3 clean layout extracted pictures datasheet
 
 # Run the whole mixer at typical
 mixer:
@@ -64,3 +66,8 @@ extracted: layout
 # Draw the pictures in doc/ from the GDS
 pictures: layout
 	$(LAYOUT_RUN) layout/snapshot.py
+
+# Draw the datasheet plots and write its result tables from a sign-off run
+datasheet:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	PYTHONPATH=. $(PYTHON) doc/plots.py --run $(RUN) --label "$(LABEL)"
