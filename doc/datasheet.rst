@@ -1,0 +1,327 @@
+ilomix datasheet
+================
+
+ilomix is a wideband passive current-commuting down-conversion mixer, a hard
+macro for a cellular basestation receiver in IHP SG13G2 at 3.3 V. You feed it
+a single-ended RF signal from 0.7 to 2.7 GHz and an LO 20 MHz below it, both
+from 50 ohm, and it delivers a 20 MHz differential IF into a 400 ohm load
+with a few dB of conversion power gain.
+
+A step-down RF balun (turns ratio 0.75, centre tap at VCM) feeds a quad of
+sg13_hv NMOS switches, which commute the RF current into the virtual ground
+of an HBT transimpedance amplifier (TIA). Every node of the RF path carries
+current at low impedance, so the TIA sets the linearity. The TIA is a
+cascoded npn13G2 pair with Rf and Cf feedback and emitter-follower outputs.
+It has no common-mode feedback. PMOS sources bleed seven eighths of its
+collector current, and a slow replica servo sets them so that the output
+common mode equals VCM. The LO path amplifies the 50 ohm sine by about four,
+limits it in a cascoded HBT pair, and squares it into two overlapping phases
+with two chains of eight thick-oxide inverters. The chains run on a 3.05 V
+span that the bias block regulates below VDD. The switch gates are
+AC-coupled from the chains and biased from VG0, so the two phases cross above
+the switches' turn-on at every corner.
+
+::
+
+    RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
+                       │ RFCT                 ▲ AC-coupled gates, bias VG0
+                       └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, VSSL regulator]
+    LO ──[LO amp −4]── LOA ──(÷3)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
+
+The balun is a lumped transformer model (9 nH primary, coupling 0.95, Q of 20
+at 2 GHz) outside the drawn core. The switching quad and the LO chain are
+drawn. The LO amplifier, the limiter, the TIA and the bias block are
+schematics.
+
+Ports
+-----
+
+The top subcircuit ``ilomix`` in ``cells/ilomix.spice`` contains every block
+and the RF balun, so you connect only the two 50 ohm sources, the load and
+the supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 36 40
+
+   * - Name
+     - Direction
+     - Level and impedance
+     - Description
+   * - RF
+     - input
+     - 50 ohm single-ended. The balun primary gives it a DC path to VSS.
+       Two tones of -15 dBm each at most in operation.
+     - RF input, 0.7 to 2.7 GHz, into the primary of the RF balun
+   * - LO
+     - input
+     - 50 ohm single-ended, AC-coupled inside through 25 pF, -3 to +6 dBm
+     - LO input, 20 MHz below the RF (0.68 to 2.68 GHz)
+   * - IFP, IFN
+     - output
+     - DC-coupled at VCM (about 1.3 V), for a 400 ohm differential load
+     - Differential IF at 20 MHz from the TIA's emitter followers
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - Supply of every block. The LO chain runs from VDD down to the
+       regulated rail VSSL.
+   * - VSS
+     - ground
+     - 0 V
+     - Ground and substrate
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 3.0 to 3.6 V
+     - The chain's rail regulator is in dropout at 3.0 V, where the chain
+       runs on the whole supply.
+   * - Temperature
+     - -40 to 90 C
+     -
+   * - RF frequency
+     - 0.7 to 2.7 GHz
+     - 50 ohm source
+   * - LO power
+     - -3 to +6 dBm
+     - 50 ohm source, 20 MHz below the RF
+   * - IF
+     - 20 MHz
+     - 400 ohm differential load
+   * - Maximum RF input
+     - two tones of -15 dBm each (peak envelope -9 dBm)
+     - No TIA follower cuts off and no npn13G2 saturates (rows
+       ``dr14_follower_current`` and ``dr12_tia_min_vce``).
+   * - Absolute maximum RF input
+     - two tones of -5 dBm each (peak envelope +1 dBm)
+     - The output clips, and no device of the TIA path exceeds its
+       voltage limit (``tia_overload`` rows).
+
+The sign-off corners are tt (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C,
+wcs passives and HBT) and fast_hot (ff, 3.6 V, 90 C, bcs passives and HBT).
+Slow is cold for headroom, and fast is hot at 3.6 V, where npn13G2
+breakdown and thick-oxide stress are worst. Some rows also hold a crossing
+of a corner with another temperature or supply, such as ss at 3.0 V and
+90 C, the speed corner of the thick-oxide chain. The runs at the other
+crossings of these ranges are listed in the Crossing runs document.
+
+Results
+-------
+
+The table below holds every row of the specification and every row that the
+project added, at every corner. Whole-mixer benches (mixer_0g7, mixer_2g0,
+mixer_2g7, lo_drive) and the LO path benches simulate the quad and the LO
+chain from their extracted layouts, with capacitance only and the parallel
+fingers merged back into one device, and the other blocks from their
+schematics. The TIA benches hold the extracted quad in one state and feed it
+from the RF source's equivalent at IF. The rows of the Verilog-A model have
+no figure yet, because the model and its bench are not built.
+
+.. include:: results.rst
+
+The plots below are drawn from the same run as the table, and the title of
+each names the run and the blocks that it simulated from their layouts. The
+plotting script computes every gain exactly as the sign-off post scripts do
+and stops if a record disagrees with the table, so a plot cannot come from
+another run than its table.
+
+.. figure:: gain_frequency.png
+   :alt: Conversion gain against RF frequency at three corners
+
+   Conversion power gain at 0.7, 2.0 and 2.7 GHz with the LO at 0 dBm, from
+   the records of mixer_0g7, mixer_2g0 and mixer_2g7, taken over the last
+   50 ns of each 75 ns run.
+
+.. figure:: gain_lo_power.png
+   :alt: Conversion gain against LO power at three corners
+
+   Conversion power gain at 2.0 GHz with the LO at -3, 0 and +6 dBm, from the
+   three runs of lo_drive, which apply the maximum input as one tone of
+   -9 dBm.
+
+.. figure:: tia_spectrum.png
+   :alt: TIA output spectrum with two tones
+
+   Output spectrum of the TIA at tt with two tones of -17 dBm at the RF port,
+   from tone phasors at every multiple of 1 MHz over the last microsecond of
+   the tia_twotone record. The bench leaves the balun's loss out, so its
+   drive errs high. The IM3 products at 19 and 22 MHz stand far above the
+   numerical floor of the bins around them, so the intercept is not read at
+   the floor.
+
+.. figure:: tia_im3.png
+   :alt: TIA tone and IM3 power against input level
+
+   TIA output tone and IM3 power at the two intercept levels of tia_twotone
+   at each corner, with lines of slope 1 and 3 from the higher level to their
+   intercept. The model's IM3 points at the same levels are added from the
+   model bench's records (``model_small.txt`` and ``model_large.txt`` in its
+   run folder) once it writes them. Until then the plot says that it shows
+   the transistor points only.
+
+The mixer's IIP3 is the model's row. The whole-mixer two-tone runs of
+``make im3``, described in the README under Results, resolved no IM3 product above the
+one-tone floor in its bin (DR-16 of the design review), so no transistor IIP3
+of the whole mixer is known yet.
+
+Noise figure
+------------
+
+The SSB noise figure at 2.0 GHz is an estimate, and the row says so. ngspice
+has no periodic noise analysis, so the noise bench runs ``.noise`` at the
+20 MHz IF with the switches held in one state, the LOP pair on at its steady
+gate level and the LON pair off. The balun is the same model with every
+inductance scaled by 100, so at 20 MHz it presents its 2 GHz impedances with
+its Q of 20 kept. The source resistor is at 290 K and the 400 ohm load is
+noiseless. The bench adds the folding factor of ideal square-wave
+commutation, pi^2/4 (3.92 dB), to the held-state figure, because the held
+switch passes all of the source noise while the wanted sideband converts
+with (2/pi)^2 of the held-state power gain. The estimate does not see the
+higher TIA noise gain while the two LO phases overlap, which can add about
+1 dB. The specification states the noise figure at typical only.
+
+Device voltage limits
+---------------------
+
+Every sg13_hv device must keep its gate-source and gate-drain voltage within
+3.3 V, and every npn13G2 must stay below its BVCEO of 1.6 V at 3.6 V and
+90 C, signal swing included. The design budget is 1.4 V of VCE at the
+operating point, under 1.0 V of reverse VBE, and at most 2.2 mA per NX at
+typical (3 mA per NX anywhere).
+
+**Thick-oxide gates.** The LO chain runs between VDD and VSSL, a rail that
+the bias block's shunt regulator holds at VDD - 3.05 V, or at VSS where that
+would lie below it. A chain gate therefore sees the 3.05 V span and the
+overshoot of its edges, never the whole 3.6 V supply. The switch gates are
+not driven from the chain directly. Each is AC-coupled from a chain output
+through a 0.9 pF MIM capacitor and biased through 6.8 kohm from
+VG0 = VCM + VT + 0.3 V, where VT comes from a replica switch with its source
+at VCM. A gate thus swings around VG0 while its channel sits at VCM.
+
+The coupling ratio sets the first edge after an idle LO. The 0.9 pF coupling
+faces 0.24 pF (off) to 0.66 pF (on) of gate capacitance, a ratio of about
+0.6. Without LO each chain phase idles at its own threshold, 0.1 to 0.2 V
+below mid-span, so the first LO edge is about half a span, and even a full
+3.05 V edge from a latched chain lifts a gate by only about 1.8 V (DR-10 of
+the design review). lo_drive starts each of its runs from the operating point
+without LO, so its first edges count in the ``hv_gate_stress`` row below.
+
+The kit's process specification states the 3.3 V limit for gate lengths of
+at least 0.6 um (NMOS) and 0.5 um (PMOS). The switches and the chain use
+0.45 um, as the kit's own 3.3 V I/O level shifters do with full gate swing
+(DR-7 of the design review).
+
+One case is not met. When the LO stops and starts again, the front of the
+chain drifts back to its threshold, and the DC-coupled stages behind it turn
+that drift into single full edges. The self-bias pulls the AC-coupled input
+of the last stage to its threshold between two such edges, and the next edge
+carries it a whole coupled span past a rail. lo_gap stops a +6 dBm LO for
+20 ns and measures this case in the ``lo_gap_gate_stress`` row, which is
+open (see Open items).
+
+**npn13G2 breakdown.** No npn13G2 may carry a large swing across its
+collector and emitter, so every stage that swings is cascoded or takes its
+swing on an sg13_hv device.
+
+- The TIA pair has npn13G2 cascodes whose base is driven by a buffer with a
+  PMOS output from a reference one VBE and 0.1 V above VCM. The pair keeps
+  about one VBE of VCE, and a saturated cascode cannot drag its base line
+  down.
+- Each TIA follower has an npn13G2 cascode on its collector. Its base is
+  driven rail to rail by a two-stage buffer with a PMOS output, from
+  VCM + 1.4 VBE + 0.52 V with a gain of 1.05, so the follower and its
+  cascode share VDD - VCM, and the reference falls with temperature.
+- The limiter pair is cascoded, and its 0.7 V swing is the most that its
+  emitter followers take below 1.6 V of VCE.
+- The LO amplifier's 2.5 V swing sits on the drain of an sg13_hv NMOS
+  cascode. Its gate replica rests the npn13G2 gain device just below
+  VCE = VBE, so the device stays below 1.6 V when a +6 dBm LO cuts it off.
+  A 3:1 capacitive divider keeps the limiter base within 0.5 V peak.
+
+At the absolute maximum input the TIA output clips. NMOS diodes across the
+TIA collectors then carry the idle side's load current, and a 5 kohm
+keep-alive resistor with two diode-connected npn13G2 across each follower
+holds its VCE. tia_overload checks this on the TIA path (the held quad, the
+TIA and the bias block), not on the whole mixer.
+
+The table gives the largest voltages of the run at 3.6 V and 90 C
+(fast_hot) and over every corner.
+
+.. include:: stress.rst
+
+Drawn blocks and area
+---------------------
+
+The switching quad and the LO chain are drawn, each by a klayout.db script,
+and each is judged by DRC, LVS and a row of its own in a sign-off
+configuration of its own. The table gives the area that sign-off prints for
+each block and the outcome of those checks in the run. The other
+blocks are schematics only, so no area of the whole macro is given.
+
+.. include:: blocks.rst
+
+The quad's four switches are split into two segments each and placed
+mirror-symmetric in one row, so each phase pair is centred on the middle of
+the row. The LO chain is drawn once for LOP and mirrored below the axis for
+LON, with VSSL and the substrate tap shared on the axis.
+
+.. figure:: quad.png
+   :alt: Layout of the switching quad
+
+   Switching quad.
+
+.. figure:: lo_chain.png
+   :alt: Layout of the LO chain
+
+   LO chain, both phases.
+
+Open items
+----------
+
+These items of the project's pending list (``signoff/pending``, which
+``.ci/run`` prints) were open when this datasheet was written.
+
+- The Verilog-A model, its fit from the block benches and its bench are not
+  built, so the mixer IIP3 rows (``iip3_2g0`` and its stretch) and the
+  agreement of model and transistor gain (``model_agreement``) have no
+  figure. The planted circuit fault that must move a model figure comes with
+  the model.
+- ``lo_gap_gate_stress`` is unmet after three recorded attempts, given in
+  the Design failures document under "Chain gate stress when the LO stops".
+  Chains DC-coupled behind the front on a 2.9 V span met it in those
+  attempts but stalled on mismatch at ss, 3.0 V and 90 C, so the kept chain
+  fails only when the LO stops. The fix needs a change of the plan, either a
+  coupling of 0.55 or less at a wider last stage or a rail regulator that
+  holds the span when the chain's current falls.
+- The LO amplifier's gain device saturates from 0 dBm of LO, with its
+  base-collector junction forward, as the Design failures document records
+  under "LO amplifier saturates from 0 dBm". The limiter base stays within
+  0.5 V peak (``dr1_limiter_base_swing``), and the gain and LO-power rows
+  are met in the results table. The fix needs about 13 mA of standing
+  current or a complementary input stage, either a change of the plan.
+- No area of the whole macro is given, because only the quad and the LO
+  chain are drawn.
+
+Regenerating the tables and plots
+---------------------------------
+
+The results, the voltage table, the block table and the four plots are
+generated from one sign-off run. After ``signoff run`` on every
+configuration (``.ci/run`` does this), you write them again with
+
+::
+
+    make datasheet RUN=build/signoff/ilomix LABEL="sign-off run of <revision>"
+
+which installs matplotlib if it is missing, reads the run folder and the
+drawn blocks' runs beside it, and stops with an error if a record or a value
+is missing or disagrees with the table.

@@ -213,6 +213,11 @@ and is not part of CI. `make probes` regenerates the stress probes of
 lo_drive, tia_overload and lo_gap after a netlist change, and a test fails
 while they are stale.
 
+After a sign-off run, `make datasheet RUN=build/signoff/ilomix LABEL="sign-off
+run of REVISION"` writes the result tables and plots of the datasheet,
+`doc/datasheet.rst`, from that run. It needs matplotlib, which it installs
+when it is missing, and CI does not run it.
+
 `.ci/run` installs the packages it uses, runs `make test`, draws and
 extracts the layouts, then runs `signoff run` on every configuration in
 `signoff/`, and prints the list of open items and its wall time.
@@ -239,4 +244,4 @@ crossing corners.
 | `measure/` | Python measurements that turn a deck's records into figures |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
-| `doc/` | design review table, design failure notes, crossing runs and layout pictures |
+| `doc/` | datasheet with its generated tables and plots and their script, design review table, design failure notes, crossing runs and layout pictures |
