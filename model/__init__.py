@@ -1,0 +1,1 @@
+"""ilomix behavioural model"""
