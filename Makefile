@@ -11,7 +11,7 @@ BLOCKS = quad lo_chain
 RUN ?= build/signoff/ilomix
 LABEL ?= sign-off run in $(RUN)
 
-.PHONY: mixer bench test signoff probes im3 clean layout extracted pictures datasheet
+.PHONY: mixer bench test signoff probes im3 iip3-transistor clean layout extracted pictures datasheet
 
 # Run the whole mixer at typical
 mixer:
@@ -34,6 +34,12 @@ im3:
 	rm -rf build/im3
 	signoff sim benches/long.toml mixer_im3_m21 mixer_im3_m18 --corner tt,slow_cold -j 4 --out build/signoff/im3
 	$(PYTHON) -m measure.im3_summary build/im3
+
+# Run the whole-mixer two-tone at the maximum input and 6 dB above at tt, outside CI, beside the model
+# Six runs go side by side.
+iip3-transistor:
+	/usr/bin/time -f "iip3-transistor: %e s wall, %U s CPU" \
+		signoff sim benches/long.toml iip3_transistor --corner tt --samples 0 --out build/signoff/iip3
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 ilomix model run
 * The Verilog-A mixer between the RF balun and the 400 ohm load, LO phase
 * voltage one volt peak at 1.98 GHz. The model bench sets the levels, the
-* tones and the model card. 150 ns of settling leave one common period of
+* tones and the model card. 50 ns of settling leave one common period of
 * 200 ns for tones at 2.000 and 2.005 GHz.
 
 .include "$ROOT/cells/balun_rf.spice"
@@ -41,7 +41,7 @@ pre_osdi $OSDI
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfsource)
-tran 1p 350n 0 1p
+tran 1p 250n 0 1p
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata $RECORD ifd vs

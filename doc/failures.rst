@@ -635,3 +635,42 @@ bench tia_max of one run for the switch-current and headroom mismatch rows
 had added eight samples, because the locked row tia_oip3_mismatch runs the
 eight samples of tia_twotone anyway, so those rows are back on tia_twotone.
 The clean-clone run after that took 1735 s.
+
+Model IM3 at the solver's floor
+-------------------------------
+
+The first model runs took their steps from the solver at up to 5 ps and
+judged each IM3 product against a one-tone run. The products then rose by
+only 3 dB for 6 dB of input, and a card with every curvature set to zero gave
+the same -126 dBm in the IM3 bins. The one-tone run showed nothing, because
+the error came from steps that followed the two-tone envelope.
+
+Fix: the model runs hold a fixed 1 ps step, which leaves a linear card's IM3
+bins below -140 dBm at the maximum input, and every product is now judged
+against the same two tones through the linear card. A product that does not
+clear that floor by 10 dB gives no figure.
+
+Model intercept without the TIA's input
+---------------------------------------
+
+The first fitted model gave an IIP3 of +33.9 dBm at tt, 6 dB above what the
+TIA's own bench implies. The TIA polynomial came from the output against the
+input current, and the input current's own IM3 was taken off as the source's.
+It was the TIA's: the summing node's voltage holds an IM3 product 16 times
+the current's, and through the source and switch resistance that sets the
+current's distortion.
+
+Fix: the model's amplifier branch bends as sum_res*i + sum_res3*i^3, with
+sum_res3 fitted from the summing-node voltage of the same two-tone run. The
+model's IIP3 at tt came to +27.8 dBm.
+
+Model branch past its range
+---------------------------
+
+At slow_cold the model run at -9 dBm a tone stopped with 'timestep too
+small'. The bent branch was written as a conductance with its cubic term
+inverted to first order, whose slope turns negative at large currents.
+
+Fix: the branch current is a node of the model, and the branch voltage is
+written exactly as sum_res*i + sum_res3*i^3, which is monotonic for the
+positive sum_res3 that every corner fits.

@@ -184,7 +184,10 @@ def plot_im3(pyplot, points, model, label, view, path):
                   color=colour, linewidth=0.8)
 
         if model.get(corner):
-            axes.plot(inputs, [point["im3_dbm"] for point in model[corner]], "D", markerfacecolor="none",
+            levels = [point["level_dbm"] for point in model[corner]]
+            axes.plot(levels, [point["fund_dbm"] for point in model[corner]], "o", markerfacecolor="none",
+                      color=colour, label=f"{corner} model tone")
+            axes.plot(levels, [point["im3_dbm"] for point in model[corner]], "D", markerfacecolor="none",
                       color=colour, label=f"{corner} model IM3")
     if not any(model.values()):
         axes.text(0.98, 0.03, "no model records in this run, transistor points only",
@@ -193,7 +196,8 @@ def plot_im3(pyplot, points, model, label, view, path):
     axes.set_ylabel("output power into 400 ohm (dBm)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="upper left")
-    title(axes, "TIA tones and IM3 at 20 and 21 MHz, slopes 1 and 3 to the intercept", label, view)
+    title(axes, "Filled: TIA alone at 20 and 21 MHz, slopes 1 and 3 to the intercept."
+          " Open: whole mixer, model, IF tones at 20 and 25 MHz", label, view)
     save(figure, path)
     pyplot.close(figure)
 
@@ -304,7 +308,8 @@ def main(argv=None):
                  + ", other blocks schematic", os.path.join(args.out, "gain_lo_power.png"))
     plot_spectrum(pyplot, frequencies, powers, (options.f1, options.f2), im3[corners[0]][1]["level_dbm"],
                   corners[0], args.label, tia_view, os.path.join(args.out, "tia_spectrum.png"))
-    plot_im3(pyplot, im3, model, args.label, tia_view, os.path.join(args.out, "tia_im3.png"))
+    plot_im3(pyplot, im3, model, args.label, "TIA " + tia_view + "; mixer from the Verilog-A model",
+             os.path.join(args.out, "tia_im3.png"))
     progress(SCRIPT, "done")
 
 

@@ -11,8 +11,7 @@ from measure import MeasureError
 from measure import intercept, post_twotone, spectrum, wavefile
 
 MODEL_BENCH = "model"
-MODEL_RECORDS = ("model_small.txt", "model_large.txt")
-MODEL_TONES = (20e6, 21e6)
+MODEL_RECORD = "model_im3.json"
 LOAD_OHMS = 400.0
 
 # A plot agrees with the table to the digits that values.csv prints
@@ -325,19 +324,21 @@ def two_tone_levels(paths, f1, f2, load=LOAD_OHMS):
 
 
 def model_im3_points(run, corner):
-    """Hook for the model's two-tone points at one corner, or None while the model bench has no records.
-
-    The model bench writes model_small.txt and model_large.txt in spec/model/CORNER/, with ifd over
-    time and tones at 20 and 21 MHz IF, driven at the same two RF levels as tia_twotone.
-    """
-    paths = [os.path.join(run, "spec", MODEL_BENCH, corner, name) for name in MODEL_RECORDS]
-    present = [os.path.isfile(path) for path in paths]
-    if not any(present):
+    """The model's tone and worse IM3 product at each level of one corner, or None without a model run."""
+    path = os.path.join(run, "spec", MODEL_BENCH, corner, MODEL_RECORD)
+    if not os.path.isfile(path):
         return None
-    if not all(present):
-        missing = ", ".join(path for path, found in zip(paths, present) if not found)
-        raise MeasureError(f"model two-tone records are incomplete, {missing} is missing")
-    return two_tone_levels(paths, *MODEL_TONES)
+    try:
+        with open(path) as handle:
+            levels = json.load(handle)["levels"]
+        points = [{"level_dbm": float(level["prf_dbm"]), "fund_dbm": float(level["fund_low_dbm"]),
+                   "im3_dbm": max(float(level["im3_low_dbm"]), float(level["im3_high_dbm"])),
+                   "resolved": bool(level["resolved"])} for level in levels]
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: not a model record ({error})") from error
+    if not points:
+        raise MeasureError(f"{path}: the model record holds no level")
+    return sorted(points, key=lambda point: point["level_dbm"])
 
 
 def output_spectrum(time, values, t0, t1, step, top, load=LOAD_OHMS):

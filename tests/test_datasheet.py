@@ -210,24 +210,25 @@ def test_output_spectrum_of_known_tone():
     assert powers[18] == pytest.approx(10 * math.log10(5.0) - 40.0, abs=1e-2)
 
 
-def test_model_points_absent_incomplete_and_known(tmp_path):
+def test_model_points_absent_garbled_and_known(tmp_path):
     assert datasheet.model_im3_points(str(tmp_path), "tt") is None
 
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
-    time = np.linspace(0.0, 2e-6, 20001)
-    amplitude, cubic = 0.1, 0.5
-    wavefile.write(folder / "model_small.txt", {"time": time, "ifd": two_tones(time, amplitude / 2, cubic)})
-    with pytest.raises(MeasureError, match="model_large.txt is missing"):
+    path = folder / "model_im3.json"
+    path.write_text('{"levels": [{"prf_dbm": -15}]}')
+    with pytest.raises(MeasureError, match="not a model record"):
         datasheet.model_im3_points(str(tmp_path), "tt")
 
-    wavefile.write(folder / "model_large.txt", {"time": time, "ifd": two_tones(time, amplitude, cubic)})
-    small, large = datasheet.model_im3_points(str(tmp_path), "tt")
-
-    # A cubic term c gives IM3 products of 3/4 c A^3
-    im3_watts = (0.75 * cubic * amplitude ** 3) ** 2 / 800.0
-    assert large["im3_dbm"] == pytest.approx(10 * math.log10(im3_watts / 1e-3), abs=0.05)
-    assert large["im3_dbm"] - small["im3_dbm"] == pytest.approx(3 * 20 * math.log10(2), abs=0.05)
+    # Take the worse product, in either order, and sort by level
+    levels = [
+        {"prf_dbm": -9, "fund_low_dbm": -4.4, "im3_low_dbm": -76.5, "im3_high_dbm": -77.0, "resolved": True},
+        {"prf_dbm": -15, "fund_low_dbm": -10.4, "im3_low_dbm": -96.0, "im3_high_dbm": -95.0, "resolved": True},
+    ]
+    path.write_text(json.dumps({"levels": levels}))
+    low, high = datasheet.model_im3_points(str(tmp_path), "tt")
+    assert (low["level_dbm"], low["im3_dbm"]) == (-15.0, -95.0)
+    assert (high["level_dbm"], high["im3_dbm"]) == (-9.0, -76.5)
 
 
 def test_block_report(tmp_path):
