@@ -99,10 +99,6 @@ def finish(run, records):
     return waves, printed
 
 
-def simulate(deck, records):
-    return finish(start(deck), records)
-
-
 def gate_drive(wave):
     """Gate levels, edge, turn-on and crossing margin over the record's last LO periods."""
     time = wave.axis("time")
@@ -181,13 +177,16 @@ def write_card(path, card):
         handle.write(f"* Model card fitted by the model bench\n.model ilomix ilomix_model {values}\n")
 
 
-def run_model(folder, name, osdi, card, vcm, prf, tones):
+def start_model(folder, name, osdi, card, vcm, prf, tones):
     run = os.path.join(folder, name)
     deck = write_deck("model_run.sp", run, params={"prf": prf, "tones": tones, "vcm": vcm},
                       words={"$OSDI": osdi, "$RECORD": "model.txt"})
     write_card(os.path.join(run, "model_card.spice"), card)
-    waves, _ = simulate(deck, ["model.txt"])
-    return waves["model.txt"]
+    return start(deck)
+
+
+def record_of(run):
+    return finish(run, ["model.txt"])[0]["model.txt"]
 
 
 def linear(card):
@@ -215,17 +214,26 @@ def intercept_level(two, floor, prf):
     return figures
 
 
-def intercepts(folder, osdi, card, vcm):
+def model_runs(folder, osdi, card, vcm):
+    """The model's gain and its intercept at each level, all runs side by side."""
+    runs = {"gain": start_model(folder, "gain", osdi, card, vcm, GAIN_LEVEL_DBM, 1)}
+    for prf in LEVELS_DBM:
+        label = f"m{-prf:g}"
+        runs[f"two_{label}"] = start_model(folder, f"two_{label}", osdi, card, vcm, prf, 2)
+        runs[f"linear_{label}"] = start_model(folder, f"linear_{label}", osdi, linear(card), vcm, prf, 2)
+    records = {name: record_of(run) for name, run in runs.items()}
+
+    gain = records["gain"]
+    model_gain = conversion.gain_db(gain.axis("time"), gain.real("ifd"), gain.real("vs"), RF_HZ, LO_HZ,
+                                    *MODEL_WINDOW_S)
     levels = []
     for prf in LEVELS_DBM:
         label = f"m{-prf:g}"
-        two = run_model(folder, f"two_{label}", osdi, card, vcm, prf, 2)
-        floor = run_model(folder, f"linear_{label}", osdi, linear(card), vcm, prf, 2)
-        figures = intercept_level(two, floor, prf)
+        figures = intercept_level(records[f"two_{label}"], records[f"linear_{label}"], prf)
         progress(SCRIPT, f"model at {prf:g} dBm a tone: " + ", ".join(
             f"{key} {value:.4g}" for key, value in figures.items()))
         levels.append(figures)
-    return levels
+    return model_gain, levels
 
 
 def main():
@@ -239,44 +247,41 @@ def main():
     subprocess.run(["openvaf", os.path.join(ROOT, "model", "ilomix.va"), "-o", osdi], check=True,
                    stdout=subprocess.DEVNULL)
 
-    # Start the transistor gain run, the longest
-    progress(SCRIPT, "starting the whole-mixer gain run")
-    transistor = start(write_deck("model_gain.sp", os.path.join(folder, "transistor"), includes))
+    # Start the whole-mixer gain run and the blocks side by side
+    progress(SCRIPT, "starting the whole-mixer gain run, the LO path and the TIA")
+    runs = {name: start(write_deck(template, os.path.join(folder, name), includes)) for name, template in (
+        ("transistor", "model_gain.sp"), ("lo", "model_lo.sp"), ("tia", "model_tia.sp"),
+        ("tia_twotone", "model_tia_twotone.sp"))}
     try:
-        # Run the blocks
-        progress(SCRIPT, "running the LO path")
-        waves, _ = simulate(write_deck("model_lo.sp", os.path.join(folder, "lo"), includes), ["lo_gates.txt"])
+        # Take the gate drive, then the switch at its high level
+        waves, _ = finish(runs.pop("lo"), ["lo_gates.txt"])
         drive = gate_drive(waves["lo_gates.txt"])
         progress(SCRIPT, "gate drive: " + ", ".join(f"{key} {value:.4g}" for key, value in drive.items()))
-        progress(SCRIPT, "running the TIA")
-        waves, printed = simulate(write_deck("model_tia.sp", os.path.join(folder, "tia"), includes),
-                                  ["tia_ac.txt"])
+        switch = start(write_deck("model_quad.sp", os.path.join(folder, "switch"), includes,
+                                  params={"gate_on": drive["gate_high"]}))
+
+        # Take the TIA
+        waves, printed = finish(runs.pop("tia"), ["tia_ac.txt"])
         if "tia_vcm_v" not in printed:
             raise MeasureError("the TIA run printed no tia_vcm_v")
         vcm = printed["tia_vcm_v"]
-        twotone, _ = simulate(write_deck("model_tia_twotone.sp", os.path.join(folder, "tia_twotone"), includes),
-                              ["tia_twotone.txt"])
+        twotone, _ = finish(runs.pop("tia_twotone"), ["tia_twotone.txt"])
         tia = tia_coefficients(waves["tia_ac.txt"], twotone["tia_twotone.txt"])
-        progress(SCRIPT, "running the switch")
-        waves, _ = simulate(write_deck("model_quad.sp", os.path.join(folder, "switch"), includes,
-                                       params={"gate_on": drive["gate_high"]}), ["quad_ron.txt"])
+        waves, _ = finish(switch, ["quad_ron.txt"])
         ron = switch_coefficients(waves["quad_ron.txt"], vcm)
 
         # Fit and run the model
         card = model_card(drive, ron, tia, vcm)
         write_card(os.path.join(folder, "model_card.spice"), card)
         progress(SCRIPT, "model card: " + ", ".join(f"{key} {value:.4g}" for key, value in card.items()))
-        model_folder = os.path.join(folder, "model")
-        gain_wave = run_model(model_folder, "gain", osdi, card, vcm, GAIN_LEVEL_DBM, 1)
-        model_gain = conversion.gain_db(gain_wave.axis("time"), gain_wave.real("ifd"), gain_wave.real("vs"),
-                                        RF_HZ, LO_HZ, *MODEL_WINDOW_S)
-        levels = intercepts(model_folder, osdi, card, vcm)
+        model_gain, levels = model_runs(os.path.join(folder, "model"), osdi, card, vcm)
 
         # Take the transistor gain
         progress(SCRIPT, "waiting for the whole-mixer gain run")
-        waves, _ = finish(transistor, ["mixer.txt"])
+        waves, _ = finish(runs.pop("transistor"), ["mixer.txt"])
     except BaseException:
-        transistor[0].kill()
+        for process, _ in runs.values():
+            process.kill()
         raise
     wave = waves["mixer.txt"]
     transistor_gain = conversion.gain_db(wave.axis("time"), wave.real("ifd"), wave.real("vs"), RF_HZ, LO_HZ,
