@@ -8,6 +8,12 @@
 .param frf2 = frf
 .include "$ROOT/benches/mixer_setup.spi"
 
+* Loosen the tolerance
+* At reltol 1e-3 the three conversion benches gave the figures of the 1e-4 runs
+* within 0.003 dB of gain and 1 mV of overlap at tt, slow_cold and fast_hot, in
+* a quarter to a half of the run time.
+.options reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
