@@ -13,6 +13,10 @@ ilomix LO drive range and device stress
 .param frf2 = frf
 .include "$ROOT/benches/mixer_setup.spi"
 
+* Keep reltol 1e-4
+* At 1e-3 the peak current per NX read 1.7 % low at tt, where the conversion
+* benches lost nothing.
+
 .control
 set wr_singlescale
 set wr_vecnames
