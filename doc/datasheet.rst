@@ -123,8 +123,10 @@ mixer_2g7, lo_drive) and the LO path benches simulate the quad and the LO
 chain from their extracted layouts, with capacitance only and the parallel
 fingers merged back into one device, and the other blocks from their
 schematics. The TIA benches hold the extracted quad in one state and feed it
-from the RF source's equivalent at IF. The rows of the Verilog-A model have
-no figure yet, because the model and its bench are not built.
+from the RF source's equivalent at IF. The model rows (``iip3_2g0``, its
+stretch and ``model_agreement``) come from the Verilog-A model described
+under Behavioural model, with the coefficients that the model bench fits at
+the same corner.
 
 .. include:: results.rst
 
@@ -161,17 +163,86 @@ another run than its table.
 .. figure:: tia_im3.png
    :alt: TIA tone and IM3 power against input level
 
-   TIA output tone and IM3 power at the two intercept levels of tia_twotone
-   at each corner, with lines of slope 1 and 3 from the higher level to their
-   intercept. The model's IM3 points at the same levels are added from the
-   model bench's records (``model_small.txt`` and ``model_large.txt`` in its
-   run folder) once it writes them. Until then the plot says that it shows
-   the transistor points only.
+   Filled markers: TIA output tone and IM3 power at the two intercept levels
+   of tia_twotone at each corner, with lines of slope 1 and 3 from the higher
+   level to their intercept. Open markers: the whole mixer's tone and worse
+   IM3 product from the Verilog-A model at four levels, from the model
+   bench's record (``model_im3.json`` in its run folder).
 
-The mixer's IIP3 is the model's row. The whole-mixer two-tone runs of
-``make im3``, described in the README under Results, resolved no IM3 product above the
-one-tone floor in its bin (DR-16 of the design review), so no transistor IIP3
-of the whole mixer is known yet.
+Behavioural model
+-----------------
+
+The mixer's IIP3 is judged on a Verilog-A model (``model/ilomix.va``,
+module ``ilomix_model``), compiled by OpenVAF and run in ngspice between the
+RF balun and the 400 ohm load. The model is continuous in time and uses no
+events. Its ports are the balun's secondary (``rfp``, ``rfn``), an LO phase
+voltage (``lo``, one volt peak in the bench), the IF outputs (``ifp``,
+``ifn``) and the common-mode reference (``cm``).
+
+The LO commutes the RF current through two smooth weights,
+0.5 (1 + tanh((V(lo) + lo_overlap) / lo_width)) for the LOP switches and the
+same with -V(lo) for the LON switches. Each of the four switches is a
+conductance of that weight over an on-resistance, which is a cubic in the
+gate-to-channel voltage about its value at the channel's rest level. Each
+summing node carries the TIA's input: a capacitance beside an amplifier
+branch whose resistance rises as the loop gain falls (sum_res in series with
+sum_shunt parallel to sum_ind) and bends with the current
+(sum_res * i + sum_res3 * i^3). The differential branch current drives the
+transimpedance zt1 i + zt2 i^2 + zt3 i^3 through one output pole into the
+load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Parameters
+     - Meaning
+     - Block run of the model bench
+   * - lo_width, lo_overlap
+     - Width and overlap of the commutation, in volts of the LO phase voltage
+     - LO path at 1.98 GHz and 0 dBm (the whole mixer's LO), gate levels,
+       10-90 % edge and the crossing above switch turn-on
+   * - gate_on, channel_ref, ron0 to ron3
+     - Gate level in the on phase, channel rest level (VCM), on-resistance cubic
+     - One switch of the drawn quad with its gate at that level, channel swept
+       0.3 V either side of VCM with 10 mV across it
+   * - sum_cap, sum_res, sum_shunt, sum_ind
+     - Summing-node network
+     - TIA and bias block with the quad held off, AC input impedance from
+       10 MHz to 8 GHz
+   * - zt1, pole_hz
+     - Transimpedance into the 400 ohm load and its output pole
+     - The same AC run, transfer over the amplifier branch's share
+   * - zt2, zt3, sum_res3
+     - Curvature of the output and of the summing-node voltage
+     - TIA with the held quad and the RF source's equivalent at IF, two
+       tones at 20 and 25 MHz at the maximum input
+
+No coefficient is typed in or carried from another corner. The bench
+(``python3 -m model.bench``, the ``model`` bench of ``signoff/ilomix.toml``)
+runs these blocks through the corner's sign-off header and netlist, fits
+the coefficients (``measure/fit.py``), and runs the model with RF tones at
+2.000 and 2.005 GHz and the LO at 1.98 GHz, at -27, -21, -15 and -9 dBm a
+tone. It prints ``iip3_dbm`` at -15 dBm a tone, the maximum input, from the
+worse of the two IM3 products. Each product must stand 10 dB above what the
+same two tones leave in its bin through a linear card (every curvature set
+to zero), or the bench gives no figure. The model's conversion gain at
+2.0 GHz is compared with one whole-mixer transistor run of 60 ns beside it
+(``gain_error_db``). The results table above holds both rows at each corner.
+
+The model takes the TIA's curvature at the maximum input and at the IF tones
+where the mixer's products land, so it holds what the TIA does there but
+not a harder limit that would set in above that input. The switch's
+on-resistance is taken with its gate held at a DC level. In the mixer the
+AC-coupled gate can follow the channel in part, which the model leaves out,
+and how much that changes the switch's share of the IM3 was not measured.
+
+The planted circuit fault of the model (``tests/faults/tia_collector_loads_short.patch``)
+draws the TIA collector loads a tenth as long. In a ``signoff sim`` run of
+the model bench on a patched copy at slow_cold, the model's IIP3 fell to
++8.2 dBm, below the +15 dBm of iip3_2g0, while the model and the transistors
+still agreed on the gain within 0.09 dB. Sign-off runs it as a fault entry
+and requires iip3_2g0 to fail.
 
 Noise figure
 ------------
@@ -290,11 +361,6 @@ Open items
 These items of the project's pending list (``signoff/pending``, which
 ``.ci/run`` prints) were open when this datasheet was written.
 
-- The Verilog-A model, its fit from the block benches and its bench are not
-  built, so the mixer IIP3 rows (``iip3_2g0`` and its stretch) and the
-  agreement of model and transistor gain (``model_agreement``) have no
-  figure. The planted circuit fault that must move a model figure comes with
-  the model.
 - ``lo_gap_gate_stress`` is unmet after three recorded attempts, given in
   the Design failures document under "Chain gate stress when the LO stops".
   Chains DC-coupled behind the front on a 2.9 V span met it in those

@@ -191,8 +191,8 @@ The maximum RF input is two tones of -15 dBm each (peak envelope -9 dBm).
 
 ## Quick start
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with its
-Python module, Magic, Netgen, Python 3 with numpy and pytest, and the
+You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout
+with its Python module, Magic, Netgen, Python 3 with numpy and pytest, and the
 project's sign-off command `signoff`. On a fresh machine, draw and extract
 the quad and the LO chain, then run the whole mixer at typical and print its
 gain and power with
@@ -241,7 +241,8 @@ crossing corners.
 | `cells/` | one SPICE subcircuit a block, and the top `ilomix` |
 | `layout/` | one klayout.db script a drawn block, the finger merge and the picture script |
 | `benches/` | plain ngspice decks, one a bench, the probe generator and the long runs' configuration |
-| `measure/` | Python measurements that turn a deck's records into figures |
+| `measure/` | Python measurements that turn a deck's records into figures, and the model's coefficient fits |
+| `model/` | the Verilog-A mixer model, its bench and the whole-mixer transistor intercept |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, locked limits and the pending list |
 | `doc/` | datasheet with its generated tables and plots and their script, design review table, design failure notes, crossing runs and layout pictures |
