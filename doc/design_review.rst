@@ -192,9 +192,11 @@ slow_cold, fast_hot) unless the row says otherwise.
      - tia_twotone prints the intercept at two levels 6 dB apart and at
        the maximum input (row tia_oip3_level_spread). mixer_2g0 prints how
        far the gain at the maximum input lies below the small-signal gain
-       (row max_input_compression, at most 0.2 dB). ``make im3`` runs the
-       whole mixer with two tones at tt and slow_cold, at -21 and -18 dBm a
-       tone, and prints the IIP3 and the IM3 slope.
+       (row max_input_compression, at most 0.2 dB). The model bench takes
+       the TIA's curvature at the maximum input (row iip3_2g0).
+       ``make iip3-transistor`` runs the whole mixer with two tones at tt at
+       -15 and -9 dBm a tone and prints the IIP3 and the IM3 slope beside
+       the model's.
    * - DR-16
      - With one tone only, the IF phase still drifts after 100 ns of
        settling, which puts skirts at -56 dBc (slow_cold) and -63 dBc (tt)
@@ -205,7 +207,9 @@ slow_cold, fast_hot) unless the row says otherwise.
        it stands at least 10 dB above a one-tone run's level in the same
        bin.
      - ``make im3`` runs the one-tone floor beside every two-tone run and
-       prints each product's clearance above it.
+       prints each product's clearance above it. ``make iip3-transistor``
+       runs each tone alone beside the two tones and takes both tones'
+       records off the two-tone one, so the skirts leave the IM3 bins.
 
 Minor notes from the same reading. The held-state noise estimate does not
 see the higher TIA noise gain during overlap (about 1 dB). The TIA followers
