@@ -1,6 +1,5 @@
 """ilomix model bench"""
 import json
-import math
 import os
 import re
 import subprocess
