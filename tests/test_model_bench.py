@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from measure import MeasureError, intercept, wavefile
+from measure import MeasureError, wavefile
 from model import bench, iip3_transistor
 
 LOAD = 400.0
