@@ -196,8 +196,8 @@ def plot_im3(pyplot, points, model, label, view, path):
     axes.set_ylabel("output power into 400 ohm (dBm)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=3, loc="upper left")
-    title(axes, "Filled: TIA alone at 20 and 21 MHz, slopes 1 and 3 to the intercept."
-          " Open: whole mixer, model, IF tones at 20 and 25 MHz", label, view)
+    title(axes, "Tone and IM3: TIA alone (filled, 20 and 21 MHz), mixer model (open, 20 and 25 MHz)",
+          label, view)
     save(figure, path)
     pyplot.close(figure)
 
