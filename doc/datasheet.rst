@@ -218,7 +218,10 @@ load.
      - TIA with the held quad and the RF source's equivalent at IF, two
        tones at 20 and 25 MHz at the maximum input
 
-No coefficient is typed in or carried from another corner. The bench
+The model's conversion gain is not a coefficient of its own. It follows
+from the commutation, the switch, the summing-node network and the
+transimpedance, which is what ``model_agreement`` puts to the test. No
+coefficient is typed in or carried from another corner. The bench
 (``python3 -m model.bench``, the ``model`` bench of ``signoff/ilomix.toml``)
 runs these blocks through the corner's sign-off header and netlist, fits
 the coefficients (``measure/fit.py``), and runs the model with RF tones at
