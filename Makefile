@@ -35,8 +35,8 @@ im3:
 	signoff sim benches/long.toml mixer_im3_m21 mixer_im3_m18 --corner tt,slow_cold -j 4 --out build/signoff/im3
 	$(PYTHON) -m measure.im3_summary build/im3
 
-# Run the whole-mixer two-tone at the maximum input and 6 dB above at tt, outside CI, beside the model
-# Six runs go side by side.
+# Run the whole-mixer two-tone at tt at -21, -15 and -9 dBm a tone, outside CI, beside the model
+# Nine runs go side by side.
 iip3-transistor:
 	/usr/bin/time -f "iip3-transistor: %e s wall, %U s CPU" \
 		signoff sim benches/long.toml iip3_transistor --corner tt --samples 0 --out build/signoff/iip3

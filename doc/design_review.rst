@@ -195,8 +195,8 @@ slow_cold, fast_hot) unless the row says otherwise.
        (row max_input_compression, at most 0.2 dB). The model bench takes
        the TIA's curvature at the maximum input (row iip3_2g0).
        ``make iip3-transistor`` runs the whole mixer with two tones at tt at
-       -15 and -9 dBm a tone and prints the IIP3 and the IM3 slope beside
-       the model's.
+       -21, -15 and -9 dBm a tone and prints the IIP3 and the IM3 slopes,
+       for comparison with the model's.
    * - DR-16
      - With one tone only, the IF phase still drifts after 100 ns of
        settling, which puts skirts at -56 dBc (slow_cold) and -63 dBc (tt)

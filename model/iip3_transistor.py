@@ -8,7 +8,7 @@ from measure import conversion, intercept, spectrum
 from model.bench import LO_HZ, RF_HZ, RF2_HZ, environment, finish, start, write_deck
 
 SCRIPT = "model.iip3_transistor"
-LEVELS_DBM = (-15.0, -9.0)
+LEVELS_DBM = (-21.0, -15.0, -9.0)
 WINDOW_S = (50e-9, 250e-9)
 LOAD_OHMS = 400.0
 SILENCE_FIRST = f"alter @Vrf[sin] = [ 0 0 {RF_HZ:.6g} ]"
@@ -82,16 +82,18 @@ def main():
     with open(os.path.join(folder, "iip3_transistor.json"), "w") as handle:
         json.dump({"corner": env["SIGNOFF_CORNER"], "levels": levels}, handle, indent=1)
 
-    # Print each level and the IM3 slope between them
-    lower, upper = levels
-    step = upper["prf_dbm"] - lower["prf_dbm"]
+    # Print each level and the IM3 slope from each level to the next
     printed = []
     for level in levels:
         label = f"m{-level['prf_dbm']:g}"
-        printed += [(f"iip3_{label}_dbm", level["iip3_dbm"]), (f"im3_{label}_dbm", max(level["im3_low_dbm"],
-                    level["im3_high_dbm"])), (f"skirt_{label}_dbm", level["skirt_dbm"])]
-    for side in ("low", "high"):
-        printed.append((f"im3_slope_{side}", (upper[f"im3_{side}_dbm"] - lower[f"im3_{side}_dbm"]) / step))
+        printed += [(f"iip3_{label}_dbm", level["iip3_dbm"]),
+                    (f"im3_{label}_dbm", max(level["im3_low_dbm"], level["im3_high_dbm"])),
+                    (f"skirt_{label}_dbm", level["skirt_dbm"])]
+    for lower, upper in zip(levels, levels[1:]):
+        step = upper["prf_dbm"] - lower["prf_dbm"]
+        label = f"m{-lower['prf_dbm']:g}_m{-upper['prf_dbm']:g}"
+        for side in ("low", "high"):
+            printed.append((f"im3_slope_{label}_{side}", (upper[f"im3_{side}_dbm"] - lower[f"im3_{side}_dbm"]) / step))
     print_figures(printed)
 
 
