@@ -240,12 +240,14 @@ on-resistance is taken with its gate held at a DC level. In the mixer the
 AC-coupled gate can follow the channel in part, which the model leaves out,
 and how much that changes the switch's share of the IM3 was not measured.
 
-The planted circuit fault of the model (``tests/faults/tia_collector_loads_short.patch``)
-draws the TIA collector loads a tenth as long. In a ``signoff sim`` run of
-the model bench on a patched copy at slow_cold, the model's IIP3 fell to
-+8.2 dBm, below the +15 dBm of iip3_2g0, while the model and the transistors
-still agreed on the gain within 0.09 dB. Sign-off runs it as a fault entry
-and requires iip3_2g0 to fail.
+The planted circuit fault of the model
+(``tests/faults/tia_feedback_resistors_swapped.patch``) draws the TIA
+feedback resistors with width and length swapped, four times their
+resistance. In ``signoff sim`` runs of the model bench on a patched copy,
+the conversion gain rose by about 11 dB and the model's IIP3 fell to
+-3.2 dBm at tt, -3.7 dBm at slow_cold and -2.6 dBm at fast_hot, while the
+model and the transistors still agreed on the gain within 0.33 dB. Sign-off
+runs it as a fault entry and requires iip3_2g0 to fail.
 
 Noise figure
 ------------

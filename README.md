@@ -63,26 +63,17 @@ OIP3 of +33.6 to +34.2 dBm (tia_twotone), a DC current per switch of 0.15 mA
 or less and a smallest TIA VCE of 0.43 to 0.47 V, and an overlap
 margin of 0.29 to 0.37 V at 2.68 GHz (lo_path_2g68), all within their rows.
 
-Mixer IIP3 comes from the Verilog-A model, which is not built yet. The
-whole-mixer two-tone run `make im3` (transistors, extracted quad and chain)
-ran on an earlier cut: its chain had 2 um rails and no wire load on LOP and
-LON, and its TIA took the follower-cascode base from VCM + 2 VBE + 0.1 V
-scaled by 1.05, which sets the followers' headroom and not the gain.
-Tones at 2.000 and 2.005 GHz, LO at 1.98 GHz, settled for 150 ns and recorded
-for 200 ns, gave these products at the IF with a one-tone run beside each.
+Mixer IIP3 comes from the Verilog-A model (`model/ilomix.va`), which the
+`model` bench fits at each corner from block runs of the LO path, one switch
+of the quad and the TIA, and runs with two tones at 2.000 and 2.005 GHz. The
+same bench compares the model's conversion gain at 2.0 GHz with one
+whole-mixer transistor run. The datasheet, `doc/datasheet.rst`, describes the
+model, its coefficients and where each comes from.
 
-| Corner | Tone level | Gain | IM3 at 15 MHz (above the floor) | IM3 at 30 MHz (above the floor) |
-|---|---|---|---|---|
-| tt | -21 dBm | 4.68 dB | -62.2 dBm (1.6 dB) | -64.2 dBm (6.9 dB) |
-| tt | -18 dBm | 4.68 dB | -59.2 dBm (1.6 dB) | -61.2 dBm (6.9 dB) |
-| slow_cold | -21 dBm | 5.94 dB | -76.3 dBm (2.4 dB) | -79.0 dBm (5.2 dB) |
-| slow_cold | -18 dBm | 5.94 dB | -73.6 dBm (2.2 dB) | -76.1 dBm (5.0 dB) |
-
-No product stands 10 dB above the one-tone floor in its bin, and the bins
-rise 0.90 to 0.99 dB for each dB of input, as the tone's own skirt does, not
-3 dB as a cubic product would. So these records resolve no transistor IIP3:
-the products lie below the settling skirt of DR-16. The IIP3 of the
-transistors is not known yet.
+| Figure | Bench | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|---|
+| Mixer IIP3 at 2.0 GHz, two tones of -15 dBm, model | model | +27.8 dBm | +22.5 dBm | +30.3 dBm | at least +15 dBm (stretch +22 dBm) |
+| Model minus transistor conversion gain at 2.0 GHz | model | 0.02 dB | 0.04 dB | 0.06 dB | at most 0.5 dB |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
