@@ -26,18 +26,18 @@ while the LO amplifier, the limiter, the TIA and the bias block are
 schematics. The LO path figures take the extracted chain and quad too, and
 the other block figures come from the schematic. Every figure in this table
 comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run` in a
-clean clone of revision 8e05906 (1735 s of wall time), whose circuits and
+clean clone of revision 5e3c184 (1486 s of wall time), whose circuits and
 benches are those of this revision; later revisions changed documents only.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
-| Conversion gain, 0.7 GHz | mixer_0g7 | 4.37 dB | 5.80 dB | 2.80 dB | at least 0 dB |
-| Conversion gain, 2.0 GHz | mixer_2g0 | 4.67 dB | 5.91 dB | 3.26 dB | at least 0 dB |
-| Conversion gain, 2.7 GHz | mixer_2g7 | 4.25 dB | 5.51 dB | 2.79 dB | at least 0 dB |
+| Conversion gain, 0.7 GHz | mixer_0g7 | 4.38 dB | 5.80 dB | 2.80 dB | at least 0 dB |
+| Conversion gain, 2.0 GHz | mixer_2g0 | 4.67 dB | 5.91 dB | 3.25 dB | at least 0 dB |
+| Conversion gain, 2.7 GHz | mixer_2g7 | 4.25 dB | 5.51 dB | 2.78 dB | at least 0 dB |
 | Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | 0.02 dB | 0.02 dB | at most 0.5 dB |
-| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.001 dB | 0.000 dB | 0.002 dB | at most 0.2 dB (project) |
+| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.001 dB | 0.001 dB | 0.002 dB | at most 0.2 dB (project) |
 | TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
-| TIA intercept difference between the two levels | tia_twotone | 0.43 dB | 0.89 dB | 0.31 dB | at most 1 dB (project) |
+| TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.89 dB | 0.35 dB | at most 1 dB (project) |
 | TIA loop phase margin | tia_loop | 91.0 deg | 91.3 deg | 90.2 deg | at least 55 deg |
 | TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB (plan) |
 | LO amplifier loop phase margin | lo_amp_loop | 56.8 deg | 58.5 deg | 53.8 deg | at least 45 deg |
@@ -68,7 +68,8 @@ Mixer IIP3 comes from the Verilog-A model (`model/ilomix.va`), which the
 of the quad and the TIA, and runs with two tones at 2.000 and 2.005 GHz. The
 same bench compares the model's conversion gain at 2.0 GHz with one
 whole-mixer transistor run. The datasheet, `doc/datasheet.rst`, describes the
-model, its coefficients and where each comes from.
+model, its coefficients and where each comes from. The figures below come
+from the same sign-off run as the table above.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
