@@ -240,6 +240,55 @@ on-resistance is taken with its gate held at a DC level. In the mixer the
 AC-coupled gate can follow the channel in part, which the model leaves out,
 and how much that changes the switch's share of the IM3 was not measured.
 
+The transistors were held to the model once, outside CI, by
+``make iip3-transistor``: the whole mixer at tt (extracted quad and chain,
+other blocks schematic) with the same tones at -21, -15 and -9 dBm a tone,
+reltol 1e-5, 50 ns of settling and a 200 ns record. Each level also runs
+each tone alone, and both single-tone records are taken off the two-tone one
+in the IM3 bins, because each tone's settling skirt lies 30 to 40 dB above
+the products there (DR-16 of the design review). The run took 3855 s of
+wall time and 19,359 s of CPU on 8 cores, which it shared with another
+sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Tone level
+     - Worse IM3, transistors
+     - IIP3, transistors
+     - Worse IM3, model
+     - IIP3, model
+   * - -21 dBm
+     - -100.3 dBm
+     - +21.0 dBm
+     - -114.0 dBm
+     - +27.8 dBm
+   * - -15 dBm
+     - -86.9 dBm
+     - +23.3 dBm
+     - -95.9 dBm
+     - +27.8 dBm
+   * - -9 dBm
+     - -48.2 dBm
+     - +12.8 dBm
+     - -77.9 dBm
+     - +27.8 dBm
+
+They do not agree. At the maximum input the transistors give 4.5 dB less
+IIP3 than the model, and at -21 dBm a tone 6.8 dB less. The transistors'
+IM3 rises 2.1 to 2.2 dB for each dB from -21 to -15 dBm, not 3, and 6.4 to
+6.8 dB for each dB from -15 to -9 dBm, where the output stage begins to
+limit and the single-tone skirt is as large as the product. So the +12.8 dBm
+at -9 dBm is no cubic intercept. At -21 and -15 dBm the residue at each
+tone stands 5.5 to 6 dB above the IM3 product, as a cubic term puts it, so
+those products are taken as distortion and not as the floor. The cause of
+the difference was not found. Candidates that the model leaves out are the
+RF voltage moving each switch's turn-on instant and the up-converted
+currents that reach the TIA input. The transistor IIP3 at the maximum
+input, +23.3 dBm at tt, still meets the +15 dBm of iip3_2g0, but no
+transistor figure exists at slow_cold, where the model gives +22.5 dBm.
+
 The planted circuit fault of the model
 (``tests/faults/tia_feedback_resistors_swapped.patch``) draws the TIA
 feedback resistors with width and length swapped, four times their

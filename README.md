@@ -69,7 +69,10 @@ of the quad and the TIA, and runs with two tones at 2.000 and 2.005 GHz. The
 same bench compares the model's conversion gain at 2.0 GHz with one
 whole-mixer transistor run. The datasheet, `doc/datasheet.rst`, describes the
 model, its coefficients and where each comes from. The figures below come
-from the same sign-off run as the table above.
+from the same sign-off run as the table above. The transistors, run once
+outside CI with `make iip3-transistor` at tt, gave an IIP3 of +23.3 dBm at
+two tones of -15 dBm, 4.5 dB below the model, and the cause of the
+difference was not found (datasheet, Behavioural model).
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
@@ -197,11 +200,15 @@ and run the measurement tests with
     make test
 
 `make bench BENCH=tia_twotone CORNER=slow_cold` runs one bench at one corner,
-and `make signoff` runs the whole sign-off. `make im3` runs the whole mixer
-with two tones at tt and slow_cold, at -21 and -18 dBm a tone, each beside a
-one-tone run that gives the floor in the IM3 bins, and prints the IIP3 and the
-IM3 slope. It took about 4.5 hours of CPU time (76 minutes on four cores)
-and is not part of CI. `make probes` regenerates the stress probes of
+and `make signoff` runs the whole sign-off. `make iip3-transistor` runs the
+whole mixer with two tones at tt at -21, -15 and -9 dBm a tone, each level
+beside a run of each tone alone, and prints the IIP3 and the IM3 slopes. It
+took 19,359 s of CPU time (3855 s on eight shared cores), is not part of CI,
+and its result stands beside the model's in the datasheet: the transistors
+gave +23.3 dBm at the maximum input, 4.5 dB below the model. `make im3` is
+the older two-tone run at -21 and -18 dBm a tone with a one-tone floor
+beside it. On an earlier cut of the chain it resolved no product above the
+tone's settling skirt, about 4.5 hours of CPU time. `make probes` regenerates the stress probes of
 lo_drive, tia_overload and lo_gap after a netlist change, and a test fails
 while they are stale.
 
