@@ -162,7 +162,7 @@ def test_post_arguments_from_the_command_file(tmp_path):
     folder = tmp_path / "spec" / "mixer_2g0" / "tt"
     folder.mkdir(parents=True)
     (folder / "post.log.cmd").write_text(
-        "cd /work/ilomix && bash -e -o pipefail -c 'python3 -m measure.post_mixer --rf 2.00e9 --lo 1.98e9"
+        "cd /project && bash -e -o pipefail -c 'python3 -m measure.post_mixer --rf 2.00e9 --lo 1.98e9"
         " --t0 25e-9 --t1 75e-9'\n")
     assert datasheet.post_arguments(str(tmp_path), "mixer_2g0", "tt", "post_mixer") == [
         "--rf", "2.00e9", "--lo", "1.98e9", "--t0", "25e-9", "--t1", "75e-9"]
