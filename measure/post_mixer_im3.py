@@ -11,6 +11,7 @@ SCRIPT = "post_mixer_im3"
 # An IM3 product counts only this far above the one-tone record in its bin
 FLOOR_CLEARANCE_DB = 10.0
 EMPTY_BIN_DBM = -999.0
+SIDES = ("low", "high")
 
 
 def arguments(argv):
@@ -29,6 +30,18 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
+def judge_products(result, floor, gain, load_ohms):
+    """Each IM3 product's power, the floor's power in its bin, the clearance between them and the IIP3."""
+    figures = {}
+    for side, amplitude in zip(SIDES, floor):
+        level = intercept.power_dbm(amplitude, load_ohms) if abs(amplitude) > 0.0 else EMPTY_BIN_DBM
+        figures[f"im3_{side}_dbm"] = result[f"im3_{side}_dbm"]
+        figures[f"floor_{side}_dbm"] = level
+        figures[f"clearance_{side}_db"] = result[f"im3_{side}_dbm"] - level
+        figures[f"iip3_{side}_dbm"] = result[f"oip3_{side}_dbm"] - gain
+    return figures
+
+
 def analyse(two, one, f1, f2, lo, prf, t0, t1, source_ohms, load_ohms):
     """Intercepts from the two-tone record, each product judged against the one-tone floor."""
     if1, if2 = abs(f1 - lo), abs(f2 - lo)
@@ -43,17 +56,9 @@ def analyse(two, one, f1, f2, lo, prf, t0, t1, source_ohms, load_ohms):
     result = intercept.intercepts(*tones, load_ohms)
     floor = spectrum.phasors(one.axis("time"), one.real("ifd"), bins, t0, t1, highest)
 
-    figures = {"gain_db": gain, "prf_dbm": prf}
-    accepted = []
-    for side, amplitude in zip(("low", "high"), floor):
-        level = intercept.power_dbm(amplitude, load_ohms) if abs(amplitude) > 0.0 else EMPTY_BIN_DBM
-        clearance = result[f"im3_{side}_dbm"] - level
-        figures[f"im3_{side}_dbm"] = result[f"im3_{side}_dbm"]
-        figures[f"floor_{side}_dbm"] = level
-        figures[f"clearance_{side}_db"] = clearance
-        figures[f"iip3_{side}_dbm"] = result[f"oip3_{side}_dbm"] - gain
-        if clearance >= FLOOR_CLEARANCE_DB:
-            accepted.append(figures[f"iip3_{side}_dbm"])
+    figures = {"gain_db": gain, "prf_dbm": prf, **judge_products(result, floor, gain, load_ohms)}
+    accepted = [figures[f"iip3_{side}_dbm"] for side in SIDES
+                if figures[f"clearance_{side}_db"] >= FLOOR_CLEARANCE_DB]
     figures["accepted_products"] = float(len(accepted))
     if accepted:
         figures["iip3_dbm"] = min(accepted)

@@ -9,7 +9,7 @@ import numpy as np
 
 from measure import MeasureError, print_figures, progress
 from measure import conversion, edges, fit, intercept, spectrum, wavefile
-from measure.post_mixer_im3 import EMPTY_BIN_DBM, FLOOR_CLEARANCE_DB
+from measure.post_mixer_im3 import FLOOR_CLEARANCE_DB, judge_products
 
 SCRIPT = "model.bench"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -201,13 +201,8 @@ def intercept_level(two, floor, prf):
     tones = spectrum.phasors(time, two.real("ifd"), [low, high, *bins], *MODEL_WINDOW_S, LO_HZ)
     result = intercept.intercepts(*tones, LOAD_OHMS)
     residue = spectrum.phasors(floor.axis("time"), floor.real("ifd"), bins, *MODEL_WINDOW_S, LO_HZ)
-    figures = {"prf_dbm": prf, "gain_db": gain, "fund_low_dbm": result["fund_low_dbm"]}
-    for side, amplitude in zip(("low", "high"), residue):
-        level = intercept.power_dbm(amplitude, LOAD_OHMS) if abs(amplitude) > 0.0 else EMPTY_BIN_DBM
-        figures[f"im3_{side}_dbm"] = result[f"im3_{side}_dbm"]
-        figures[f"floor_{side}_dbm"] = level
-        figures[f"clearance_{side}_db"] = result[f"im3_{side}_dbm"] - level
-        figures[f"iip3_{side}_dbm"] = result[f"oip3_{side}_dbm"] - gain
+    figures = {"prf_dbm": prf, "gain_db": gain, "fund_low_dbm": result["fund_low_dbm"],
+               **judge_products(result, residue, gain, LOAD_OHMS)}
     figures["resolved"] = min(figures["clearance_low_db"], figures["clearance_high_db"]) >= FLOOR_CLEARANCE_DB
     figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
     return figures
