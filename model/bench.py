@@ -98,6 +98,12 @@ def finish(run, records):
     return waves, printed
 
 
+def stop(runs):
+    """Kill every run of a dict that is still going."""
+    for process, _ in runs.values():
+        process.kill()
+
+
 def gate_drive(wave):
     """Gate levels, edge, turn-on and crossing margin over the record's last LO periods."""
     time = wave.axis("time")
@@ -215,7 +221,11 @@ def model_runs(folder, osdi, card, vcm):
         label = f"m{-prf:g}"
         runs[f"two_{label}"] = start_model(folder, f"two_{label}", osdi, card, vcm, prf, 2)
         runs[f"linear_{label}"] = start_model(folder, f"linear_{label}", osdi, linear(card), vcm, prf, 2)
-    records = {name: record_of(run) for name, run in runs.items()}
+    try:
+        records = {name: record_of(run) for name, run in runs.items()}
+    except BaseException:
+        stop(runs)
+        raise
 
     gain = records["gain"]
     model_gain = conversion.gain_db(gain.axis("time"), gain.real("ifd"), gain.real("vs"), RF_HZ, LO_HZ,
@@ -251,8 +261,8 @@ def main():
         waves, _ = finish(runs.pop("lo"), ["lo_gates.txt"])
         drive = gate_drive(waves["lo_gates.txt"])
         progress(SCRIPT, "gate drive: " + ", ".join(f"{key} {value:.4g}" for key, value in drive.items()))
-        switch = start(write_deck("model_quad.sp", os.path.join(folder, "switch"), includes,
-                                  params={"gate_on": drive["gate_high"]}))
+        runs["switch"] = start(write_deck("model_quad.sp", os.path.join(folder, "switch"), includes,
+                                          params={"gate_on": drive["gate_high"]}))
 
         # Take the TIA
         waves, printed = finish(runs.pop("tia"), ["tia_ac.txt"])
@@ -261,7 +271,7 @@ def main():
         vcm = printed["tia_vcm_v"]
         twotone, _ = finish(runs.pop("tia_twotone"), ["tia_twotone.txt"])
         tia = tia_coefficients(waves["tia_ac.txt"], twotone["tia_twotone.txt"])
-        waves, _ = finish(switch, ["quad_ron.txt"])
+        waves, _ = finish(runs.pop("switch"), ["quad_ron.txt"])
         ron = switch_coefficients(waves["quad_ron.txt"], vcm)
 
         # Fit and run the model
@@ -274,8 +284,7 @@ def main():
         progress(SCRIPT, "waiting for the whole-mixer gain run")
         waves, _ = finish(runs.pop("transistor"), ["mixer.txt"])
     except BaseException:
-        for process, _ in runs.values():
-            process.kill()
+        stop(runs)
         raise
     wave = waves["mixer.txt"]
     transistor_gain = conversion.gain_db(wave.axis("time"), wave.real("ifd"), wave.real("vs"), RF_HZ, LO_HZ,

@@ -5,7 +5,7 @@ import sys
 
 from measure import MeasureError, print_figures, progress
 from measure import conversion, intercept, spectrum
-from model.bench import LO_HZ, RF_HZ, RF2_HZ, environment, finish, start, write_deck
+from model.bench import LO_HZ, RF_HZ, RF2_HZ, environment, finish, start, stop, write_deck
 
 SCRIPT = "model.iip3_transistor"
 LEVELS_DBM = (-21.0, -15.0, -9.0)
@@ -75,8 +75,7 @@ def main():
             progress(SCRIPT, f"{prf:g} dBm a tone: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
             levels.append(figures)
     except BaseException:
-        for process, _ in runs.values():
-            process.kill()
+        stop(runs)
         raise
 
     with open(os.path.join(folder, "iip3_transistor.json"), "w") as handle:
