@@ -13,8 +13,7 @@ Whole-mixer two-tone for the transistor intercept
 .include "$ROOT/benches/mixer_setup.spi"
 
 * Tighten the tolerance
-* At reltol 1e-4 the IM3 bins of -21 and -18 dBm tones rose with the tones
-* at about 1 dB per dB, an error floor and not a product.
+* The products lie 80 dB and more below the tones at -21 dBm a tone.
 .options reltol=1e-5
 
 .control

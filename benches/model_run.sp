@@ -32,8 +32,8 @@ Rload ifp ifn 400
 * Hold the step at 1 ps
 * A step that the solver varies with the two-tone envelope puts its errors
 * into the IM3 bins, near -126 dBm at 5 ps. At 1 ps a linear model card
-* leaves them below -160 dBm. An abstol of 1e-13 stopped some runs on their
-* first steps.
+* leaves them below -140 dBm at the maximum input. An abstol of 1e-13
+* stopped some runs on their first steps.
 .options reltol=1e-5 abstol=1e-12 vntol=1e-7
 
 .control
