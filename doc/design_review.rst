@@ -211,6 +211,13 @@ slow_cold, fast_hot) unless the row says otherwise.
        runs each tone alone beside the two tones and takes both tones'
        records off the two-tone one, so the skirts leave the IM3 bins.
 
+A finding of the model comparison, outside the table because no row holds
+it: ``make iip3-transistor`` at tt gave the whole mixer +23.3 dBm of IIP3 at
+two tones of -15 dBm and +21.0 dBm at -21 dBm, where the model gives
++27.8 dBm at both. The model reads 4.5 to 6.8 dB high, and the cause was not
+found. The datasheet, under Behavioural model, names what the model leaves
+out.
+
 Minor notes from the same reading. The held-state noise estimate does not
 see the higher TIA noise gain during overlap (about 1 dB). The TIA followers
 clip near +1 dBm output, so two-tone levels stay well below that. The TIA
