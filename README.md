@@ -26,8 +26,9 @@ while the LO amplifier, the limiter, the TIA and the bias block are
 schematics. The LO path figures take the extracted chain and quad too, and
 the other block figures come from the schematic. Every figure in this table
 comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run` in a
-clean clone of revision 5e3c184 (1486 s of wall time), whose circuits and
-benches are those of this revision; later revisions changed documents only.
+clean clone of revision 5e3c184 (1486 s of wall time). A clean-clone run of
+551e23f, after the model bench's code was tidied, gave the same values.csv
+(1523 s); the revisions after it change documents only.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
