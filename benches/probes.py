@@ -123,9 +123,17 @@ def probe_lines(devices, headroom_block=None):
     saves = [name for name in dict.fromkeys(saves) if name != "0"]
     vce, vbe, vgs, headroom = (list(dict.fromkeys(group)) for group in (vce, vbe, vgs, headroom))
 
+    # Start each extreme once, so that it runs on over every analysis of the deck
+    starts = [("stress_vce", -1), ("stress_vbe_reverse", -1), ("stress_icnx", -1), ("stress_vgs", -1)]
+    if headroom:
+        starts.append(("stress_headroom", 99))
+    body = []
+    for variable, value in starts:
+        body += [f"if $?{variable} = 0", f"  set {variable} = {value}", "end"]
+
     # Largest over the whole record, smallest headroom over the window
     largest = ["let stress_now = vecmax($stress_expr)"]
-    body = loop(vce, "stress_vce", ">", largest) + loop(vbe, "stress_vbe_reverse", ">", largest)
+    body += loop(vce, "stress_vce", ">", largest) + loop(vbe, "stress_vbe_reverse", ">", largest)
     body += loop(icnx, "stress_icnx", ">", largest) + loop(vgs, "stress_vgs", ">", largest)
     # Lift the samples outside the window so that vecmin ignores them
     smallest = ["let stress_now = vecmin($stress_expr + 99*(time lt $stress_from) + 99*(time gt $stress_to))"]

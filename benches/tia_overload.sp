@@ -34,24 +34,17 @@ set wr_singlescale
 set wr_vecnames
 .include "$ROOT/benches/tia_stress.save.spi"
 
-* Clear running maxima
-set stress_vce = -1
-set stress_vbe_reverse = -1
-set stress_icnx = -1
-set stress_vgs = -1
-
 * Run one envelope period after 300 ns
 tran 0.1n 1.3u 0 0.1n
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 wrdata overload.txt ifd
 .include "$ROOT/benches/tia_stress.spi"
 
 * Print the largest stress
-echo "vce_max_v = $stress_vce"
-echo "vbe_reverse_max_v = $stress_vbe_reverse"
-echo "icnx_max_ma = $stress_icnx"
-echo "vgs_max_v = $stress_vgs"
+.include "$ROOT/benches/stress_print.spi"
 let swing = vecmax(abs(ifd))
 echo "output_peak_v = $&swing"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

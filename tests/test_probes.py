@@ -101,3 +101,12 @@ def test_missing_subcircuit_fails_from_the_command_line(tmp_path):
     assert result.returncode != 0
     assert "missing_top is not defined" in result.stderr
     assert not (tmp_path / "stress.spi").exists()
+
+
+def test_extremes_start_once_and_run_on():
+    _, body = probes.probe_lines(devices(), headroom_block="xcore")
+    text = "\n".join(body)
+    assert text.startswith("if $?stress_vce = 0\n  set stress_vce = -1\nend\n")
+    assert "if $?stress_headroom = 0\n  set stress_headroom = 99\nend" in text
+    # Every start comes before the first update
+    assert text.rindex("if $?stress_") < text.index("foreach")
