@@ -81,5 +81,6 @@ let tv = -ac7.v(fcasco)/ac7.v(vfcasc)
 let ti = ac8.i(vfcasc)/(1 - ac8.i(vfcasc))
 let lg = (tv*ti - 1)/(tv + ti + 2)
 wrdata fcasc.txt lg
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

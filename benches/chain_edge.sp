@@ -30,8 +30,10 @@ set wr_singlescale
 set wr_vecnames
 save v(lop) v(lon)
 tran 2p 20n 0 2p
+.include "$ROOT/benches/span.spi"
 let lop = v(lop)
 let lon = v(lon)
 wrdata chain.txt lop lon
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -65,8 +65,9 @@ foreach frequency 0.68e9 2.68e9
   foreach power -3 0 6
     alterparam flo = $frequency
     alterparam plo = $power
-    reset
+.include "$ROOT/benches/reset.spi"
     tran 2p 30n 0 2p
+.include "$ROOT/benches/span.spi"
     let vce = v(xamp.col)
     let vbc = v(xamp.base) - v(xamp.col)
     let vbe_reverse = -v(xamp.base)
@@ -112,5 +113,6 @@ echo "vce_max_v = $vce_max"
 echo "vbc_max_v = $vbc_max"
 echo "vbe_reverse_max_v = $vbe_reverse_max"
 echo "limiter_swing_v = $base_swing_max"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

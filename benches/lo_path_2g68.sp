@@ -13,5 +13,6 @@ set wr_vecnames
 alterparam flo = 2.68e9
 set record = lo_2g68.txt
 .include "$ROOT/benches/lo_path_run.spi"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

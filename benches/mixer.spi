@@ -22,6 +22,7 @@ save v(xdut.rfp) v(xdut.rfn) v(xdut.vcm) i(l.xdut.xbalun.lsecp) i(l.xdut.xbalun.
 
 * Run 75 ns
 tran 10p 75n 0 4p
+.include "$ROOT/benches/span.spi"
 
 * Write the record
 let ifd = v(ifp) - v(ifn)

@@ -7,11 +7,13 @@ ilomix conversion gain, RF 2.00e9 Hz
 * tones of -15 dBm, for the compression
 .control
 alterparam prf = -9
-reset
+.include "$ROOT/benches/reset.spi"
 save v(ifp) v(ifn) v(rfsource)
 tran 10p 75n 0 4p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata mixer_large.txt ifd vs
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

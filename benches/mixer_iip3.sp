@@ -22,8 +22,10 @@ set wr_vecnames
 $SILENCE
 save v(ifp) v(ifn) v(rfsource)
 tran 10p 250n 0 4p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata mixer.txt ifd vs
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -19,15 +19,18 @@ save v(ifp) v(ifn) v(rfsource)
 
 * Run both tones
 tran 10p 350n 0 4p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata twotone.txt ifd vs
 
 * Run the first tone alone
 alterparam tones = 1
-reset
+.include "$ROOT/benches/reset.spi"
 tran 10p 350n 0 4p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata onetone.txt ifd vs
+.include "$ROOT/benches/cost.spi"
 .endc

@@ -20,8 +20,10 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfsource)
 tran 10p 60n 0 4p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata mixer.txt ifd vs
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

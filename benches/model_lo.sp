@@ -14,13 +14,15 @@ set wr_singlescale
 set wr_vecnames
 alterparam plo = 0
 alterparam flo = 1.98e9
-reset
+.include "$ROOT/benches/reset.spi"
 save v(xpath.xquad.g1) v(xpath.xquad.g3) v(turnon) v(vcm)
 tran 5p 20n 0 5p
+.include "$ROOT/benches/span.spi"
 let gp = v(xpath.xquad.g1)
 let gn = v(xpath.xquad.g3)
 let von = v(turnon)
 let vcm = v(vcm)
 wrdata lo_gates.txt gp gn von vcm
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -24,11 +24,12 @@ set wr_vecnames
 dc Vchannel 0.6 2.0 0.01
 let i_forward = -i(Vds)
 alterparam vds = -0.01
-reset
+.include "$ROOT/benches/reset.spi"
 dc Vchannel 0.6 2.0 0.01
 let i_reverse = -i(Vds)
 let channel = v(sump)
 let ron = 0.02/(dc1.i_forward - i_reverse)
 wrdata quad_ron.txt ron
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -42,8 +42,10 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfsource)
 tran 1p 250n 0 1p
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let vs = v(rfsource)
 wrdata $RECORD ifd vs
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

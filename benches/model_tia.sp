@@ -36,5 +36,6 @@ ac dec 20 1e6 20e9
 let zt = -(v(ifp) - v(ifn))
 let zin = (v(xpath.sump) - v(xpath.sumn))/2
 wrdata tia_ac.txt zt zin
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

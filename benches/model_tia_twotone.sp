@@ -37,9 +37,11 @@ set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(xpath.sump) v(xpath.sumn) i(Vtone2p) i(Vtone2n)
 tran 0.1n 500n 0 0.1n
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 let iin = (i(Vtone2n) - i(Vtone2p))/2
 let vin = (v(xpath.sump) - v(xpath.sumn))/2
 wrdata tia_twotone.txt ifd iin vin
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -39,5 +39,6 @@ let nf_held = 10*log10(inoise_spectrum^2/(4*kt0*50))
 let nf_ssb = nf_held + 10*log10(pi^2/4)
 echo "nf_held_db = $&nf_held"
 echo "nf_ssb_db = $&nf_ssb"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

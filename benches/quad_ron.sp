@@ -38,6 +38,7 @@ op
 let i_down = -i(vrfp)
 let ron = 0.04/($current_up - i_down)
 echo "quad_ron_ohm = $&ron"
+.include "$ROOT/benches/cost.spi"
 .endc
 
 .end

@@ -21,6 +21,7 @@ set wr_vecnames
 
 * Run the fast ramp, 14 us after it
 tran 5n 15u 0 5n uic
+.include "$ROOT/benches/span.spi"
 let ib_ref = v(xbias.ea)
 let ib_tail = v(vtail)
 let ib_sink = v(vsink)
@@ -33,8 +34,9 @@ wrdata startup_fast.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_ca
 
 * Run the slow ramp, 30 us after it
 alterparam ramp = 100u
-reset
+.include "$ROOT/benches/reset.spi"
 tran 50n 130u 0 50n uic
+.include "$ROOT/benches/span.spi"
 let ib_ref = v(xbias.ea)
 let ib_tail = v(vtail)
 let ib_sink = v(vsink)
@@ -44,5 +46,6 @@ let ib_rail = v(vdd) - v(vssl)
 let ib_casc = v(vcasc)
 let ib_fcasc = v(vfcasc)
 wrdata startup_slow.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

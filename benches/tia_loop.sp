@@ -55,5 +55,6 @@ let ti = -idrive/iload
 * Combine both injections into the return ratio
 let lg = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 wrdata loop.txt lg
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

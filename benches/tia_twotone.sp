@@ -55,22 +55,25 @@ echo "ifcm_offset_mv = $&ifcm_offset"
 * lower level's intercept by 0.1 dB.
 save v(ifp) v(ifn)
 tran 0.1n 1.1u 0 0.2n
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_small.txt ifd
 alterparam prf = -17
-reset
+.include "$ROOT/benches/reset.spi"
 save v(ifp) v(ifn)
 tran 0.1n 1.1u 0 0.2n
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_large.txt ifd
 
 * Run the maximum input
 alterparam prf = -15
-reset
+.include "$ROOT/benches/reset.spi"
 
 * Save the output, the TIA nodes and the follower currents
 save v(ifp) v(ifn) v(vdd) v(xpath.xtia.xp) v(xpath.xtia.xn) v(xpath.xtia.tail) v(xpath.xtia.cp) v(xpath.xtia.cn) v(xpath.xtia.fp) v(xpath.xtia.fn) @q.xpath.xtia.xq4p1.qnpn13g2[ic] @q.xpath.xtia.xq4p2.qnpn13g2[ic] @q.xpath.xtia.xq4n1.qnpn13g2[ic] @q.xpath.xtia.xq4n2.qnpn13g2[ic]
 tran 0.1n 1.1u 0 0.2n
+.include "$ROOT/benches/span.spi"
 let ifd = v(ifp) - v(ifn)
 wrdata twotone_max.txt ifd
 
@@ -118,5 +121,6 @@ if 1000*vecmin(follown) < follower_min
 end
 echo "vce_min_v = $&vce"
 echo "follower_min_ma = $&follower_min"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

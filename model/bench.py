@@ -2,6 +2,7 @@
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -33,6 +34,9 @@ GAIN_LEVEL_DBM = -25.0
 MODEL_WINDOW_S = (50e-9, 250e-9)
 LOAD_OHMS = 400.0
 TRANSISTOR_WINDOW_S = (10e-9, 60e-9)
+
+# Simulated span of every finished run
+SIMULATED_NS = []
 
 # ngspice lines that void a run
 FAILURE = re.compile(r"error|timestep too small|singular matrix|no convergence|aborted", re.IGNORECASE)
@@ -77,7 +81,10 @@ def start(deck):
 
 
 def finish(run, records):
-    """Wait for a run, refuse it on a failed exit, an error line or a missing record, and read its figures."""
+    """Wait for a run, refuse it on a failed exit, an error line or a missing record, and read its figures.
+
+    The run's simulated span is added to SIMULATED_NS.
+    """
     process, log = run
     code = process.wait()
     log.close()
@@ -95,7 +102,16 @@ def finish(run, records):
         waves[name] = wavefile.read(path)
     printed = dict((name, float(value)) for name, value in
                    re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, flags=re.M))
+    if "sim_span_ns" not in printed:
+        raise MeasureError(f"ngspice in {folder} printed no sim_span_ns")
+    SIMULATED_NS.append(printed["sim_span_ns"])
     return waves, printed
+
+
+def cpu_seconds():
+    """CPU time of every child that has finished: the model compiler and the simulations."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def stop(runs):
@@ -308,6 +324,8 @@ def main():
         ("model_gain_db", model_gain),
         ("transistor_gain_db", transistor_gain),
         ("gain_error_db", abs(model_gain - transistor_gain)),
+        ("sim_span_ns", sum(SIMULATED_NS)),
+        ("cpu_s", cpu_seconds()),
     ])
 
 

@@ -47,9 +47,17 @@ def finished(tmp_path, text, code=0, records=()):
 
 def test_finish_reads_printed_figures(tmp_path):
     wavefile.write(tmp_path / "out.txt", {"time": np.linspace(0, 1e-9, 11), "x": np.zeros(11)})
-    waves, printed = finished(tmp_path, "tia_vcm_v = 1.25213\nNo. of Data Rows : 11\n", records=["out.txt"])
-    assert printed == {"tia_vcm_v": 1.25213}
+    bench.SIMULATED_NS.clear()
+    text = "tia_vcm_v = 1.25213\nNo. of Data Rows : 11\nsim_span_ns = 24\n"
+    waves, printed = finished(tmp_path, text, records=["out.txt"])
+    assert printed == {"tia_vcm_v": 1.25213, "sim_span_ns": 24.0}
     assert "out.txt" in waves
+    assert bench.SIMULATED_NS == [24.0]
+
+
+def test_finish_refuses_a_run_without_its_span(tmp_path):
+    with pytest.raises(MeasureError, match="printed no sim_span_ns"):
+        finished(tmp_path, "tia_vcm_v = 1.25213\n")
 
 
 @pytest.mark.parametrize("text, code, records, match", [
