@@ -14,11 +14,11 @@ LABEL ?= sign-off run in $(RUN)
 .PHONY: mixer bench test signoff probes im3 iip3-transistor clean layout extracted pictures datasheet
 
 # Run the whole mixer at typical
-mixer:
+mixer: extracted
 	signoff sim $(CONFIG) mixer_2g0 --corner tt
 
 # Run one bench at one corner
-bench:
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the measurement tests
@@ -26,18 +26,18 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run the whole sign-off
-signoff:
+signoff: extracted
 	signoff run $(CONFIG)
 
 # Run the whole-mixer two-tone at tt and slow_cold, outside CI
-im3:
+im3: extracted
 	rm -rf build/im3
 	signoff sim benches/long.toml mixer_im3_m21 mixer_im3_m18 --corner tt,slow_cold -j 4 --out build/signoff/im3
 	$(PYTHON) -m measure.im3_summary build/im3
 
 # Run the whole-mixer two-tone at tt at -21, -15 and -9 dBm a tone, outside CI, beside the model
 # Nine runs go side by side.
-iip3-transistor:
+iip3-transistor: extracted
 	/usr/bin/time -f "iip3-transistor: %e s wall, %U s CPU" \
 		signoff sim benches/long.toml iip3_transistor --corner tt --samples 0 --out build/signoff/iip3
 
@@ -62,12 +62,11 @@ build/gds/%.gds: layout/%.py
 	$(LAYOUT_RUN) layout/$*.py
 
 # Extract each drawn block with Magic and merge its fingers
-extracted: layout
-	for block in $(BLOCKS); do \
-		signoff extract -D merged= --to build/extracted/magic signoff/$$block.toml $$block && \
-		$(PYTHON) -m layout.merge_fingers build/extracted/magic/$$block.spice build/extracted/$$block.spice \
-		|| exit 1; \
-	done
+extracted: $(BLOCKS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/merge_fingers.py
+	signoff extract -D merged= --to build/extracted/magic signoff/$*.toml $*
+	$(PYTHON) -m layout.merge_fingers build/extracted/magic/$*.spice $@
 
 # Draw the pictures in doc/ from the GDS
 pictures: layout
