@@ -21,13 +21,10 @@ ilomix LO drive range and device stress
 set wr_singlescale
 set wr_vecnames
 
-* Clear running extremes
-set stress_vce = -1
-set stress_vbe_reverse = -1
-set stress_icnx = -1
-set stress_vgs = -1
-set stress_headroom = 99
+* Clear the limiter swing and the amplifier's headroom
 set stress_limb = -1
+set loamp_vce = 99
+set loamp_vbc = -99
 
 * Take TIA headroom over the record window
 set stress_from = 25n
@@ -36,12 +33,13 @@ set stress_to = 75n
 * Run each LO power at the largest RF input
 foreach power -3 0 6
   alterparam plo = $power
-  reset
+.include "$ROOT/benches/reset.spi"
 
   * Save again, because reset clears the save list
   save v(ifp) v(ifn) v(rfsource) v(xdut.xlimiter.inp)
 .include "$ROOT/benches/stress.save.spi"
   tran 10p 75n 0 4p
+.include "$ROOT/benches/span.spi"
   let ifd = v(ifp) - v(ifn)
   let vs = v(rfsource)
   if $power < 0
@@ -58,15 +56,25 @@ foreach power -3 0 6
   if limb > $stress_limb
     set stress_limb = $&limb
   end
+
+  * Take the LO amplifier's gain device over the whole run
+  let vce_gain = vecmin(v(xdut.xloamp.col))
+  let vbc_gain = vecmax(v(xdut.xloamp.base) - v(xdut.xloamp.col))
+  if vce_gain < $loamp_vce
+    set loamp_vce = $&vce_gain
+  end
+  if vbc_gain > $loamp_vbc
+    set loamp_vbc = $&vbc_gain
+  end
 end
 
 * Print the extremes
-echo "vce_max_v = $stress_vce"
-echo "vbe_reverse_max_v = $stress_vbe_reverse"
-echo "icnx_max_ma = $stress_icnx"
-echo "vgs_max_v = $stress_vgs"
+.include "$ROOT/benches/stress_print.spi"
 echo "tia_vce_min_v = $stress_headroom"
 let limiter_swing = $stress_limb/2
 echo "limiter_swing_v = $&limiter_swing"
+echo "loamp_vce_min_v = $loamp_vce"
+echo "loamp_vbc_max_v = $loamp_vbc"
+.include "$ROOT/benches/cost.spi"
 .endc
 .end

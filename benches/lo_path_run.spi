@@ -1,9 +1,11 @@
 * LO path run and record
 * Control lines, included inside a .control block. The including deck sets
-* flo with alterparam and the record's name in the variable record.
-reset
+* flo and plo with alterparam and the record's name in the variable record.
+.include "$ROOT/benches/reset.spi"
 save v(lop) v(lon) v(xpath.xquad.g1) v(xpath.xquad.g3) v(turnon) v(vg0) v(vdd) i(vchain)
+save v(losource) v(lo) v(xpath.xamp.col) v(xpath.xamp.base)
 tran 5p 24n 0 5p
+.include "$ROOT/benches/span.spi"
 let lop = v(lop)
 let lon = v(lon)
 let gp = v(xpath.xquad.g1)
@@ -12,4 +14,10 @@ let von = v(turnon)
 let vg0 = v(vg0)
 let headroom = v(vdd) - v(vg0)
 let ichain = i(vchain)
-wrdata $record lop lon gp gn von headroom ichain
+
+* Take the LO port and the amplifier's gain device
+let lo = v(lo)
+let ilo = (v(losource) - v(lo))/50
+let vce_gain = v(xpath.xamp.col)
+let vbc_gain = v(xpath.xamp.base) - v(xpath.xamp.col)
+wrdata $record lop lon gp gn von headroom ichain lo ilo vce_gain vbc_gain

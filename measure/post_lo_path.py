@@ -5,9 +5,10 @@ import re
 import numpy as np
 
 from measure import MeasureError, main_guard, print_figures, progress, run_path
-from measure import edges, spectrum, wavefile
+from measure import conversion, edges, spectrum, wavefile
 
 SCRIPT = "post_lo_path"
+SOURCE_OHMS = 50.0
 
 
 def arguments(argv):
@@ -73,8 +74,16 @@ def run_figures(wave, frequency, periods):
 
     headroom = float(np.min(spectrum.window_points(time, wave.real("headroom"), t0, t1)[1]))
     current = 1e3 * spectrum.mean(time, wave.real("ichain"), t0, t1)
+
+    # Match the LO port at the LO tone
+    s11 = conversion.s11_db(time, wave.real("lo"), wave.real("ilo"), frequency, t0, t1, SOURCE_OHMS, frequency)
+
+    # Take the amplifier's headroom over the whole record, the LO's start included
+    vce = float(np.min(wave.real("vce_gain")))
+    vbc = float(np.max(wave.real("vbc_gain")))
     return {"gate_edge_ps": 1e12 * gate_edge, "gate_swing_v": gate_swing, "overlap_margin_v": margin,
-            "duty_pct": duty, "vg0_headroom_v": headroom, "chain_current_ma": current}
+            "duty_pct": duty, "vg0_headroom_v": headroom, "chain_current_ma": current, "s11_db": s11,
+            "loamp_vce_min_v": vce, "loamp_vbc_max_v": vbc}
 
 
 def figures(results, current_label):
@@ -88,8 +97,11 @@ def figures(results, current_label):
     printed.append(("overlap_margin_v", min(run["overlap_margin_v"] for run in results.values())))
     printed.append(("duty_pct", worst_duty(run["duty_pct"] for run in results.values())))
     printed.append(("vg0_headroom_v", min(run["vg0_headroom_v"] for run in results.values())))
+    printed.append(("lo_s11_db", max(run["s11_db"] for run in results.values())))
+    printed.append(("loamp_vce_min_v", min(run["loamp_vce_min_v"] for run in results.values())))
+    printed.append(("loamp_vbc_max_v", max(run["loamp_vbc_max_v"] for run in results.values())))
     for label, run in results.items():
-        for name in ("gate_edge_ps", "gate_swing_v", "overlap_margin_v", "duty_pct"):
+        for name in ("gate_edge_ps", "gate_swing_v", "overlap_margin_v", "duty_pct", "s11_db", "loamp_vce_min_v"):
             stem_name, unit = name.rsplit("_", 1)
             printed.append((f"{stem_name}_{label}_{unit}", run[name]))
     return printed

@@ -19,7 +19,8 @@ def trapezoid(low, high, rise, fall, high_time, delay=0.0):
     return np.array(times), np.array(volts)
 
 
-def record(gate_rise=80e-12, gate_fall=80e-12, duty=0.5, current=0.04, headroom=0.4, turn_on=2.0):
+def record(gate_rise=80e-12, gate_fall=80e-12, duty=0.5, current=0.04, headroom=0.4, turn_on=2.0,
+           port=complex(75.0, 0.0), vce=(0.6, 1.2), vbc=(-0.9, 0.1)):
     # Gates swing 1.5 V to 3.5 V, so equal edges cross at 2.5 V, 0.5 V above a 2.0 V turn-on
     edge = 50e-12
     lop = trapezoid(0.0, 3.0, edge, edge, duty * PERIOD - edge)
@@ -39,6 +40,13 @@ def record(gate_rise=80e-12, gate_fall=80e-12, duty=0.5, current=0.04, headroom=
         "von": np.full_like(time, turn_on),
         "headroom": np.full_like(time, headroom),
         "ichain": np.full_like(time, current),
+        # LO port: a 0.5 V tone and the current that the impedance port draws, with a harmonic
+        "lo": 0.5 * np.sin(2 * np.pi * FREQUENCY * time) + 0.2 * np.sin(4 * np.pi * FREQUENCY * time),
+        "ilo": (0.5 * np.sin(2 * np.pi * FREQUENCY * time - np.angle(port)) / abs(port)
+                + 0.2 * np.sin(4 * np.pi * FREQUENCY * time) / 10.0),
+        # Amplifier headroom, swinging between its two bounds within each period
+        "vce_gain": np.mean(vce) + 0.5 * (vce[1] - vce[0]) * np.cos(2 * np.pi * FREQUENCY * time),
+        "vbc_gain": np.mean(vbc) - 0.5 * (vbc[1] - vbc[0]) * np.cos(2 * np.pi * FREQUENCY * time),
     }
 
 
@@ -57,6 +65,26 @@ def test_known_figures():
     assert result["duty_pct"] == pytest.approx(50.0, abs=0.2)
     assert result["vg0_headroom_v"] == pytest.approx(0.4)
     assert result["chain_current_ma"] == pytest.approx(40.0)
+    assert result["s11_db"] == pytest.approx(20 * np.log10(25 / 125), abs=0.01)
+    assert result["loamp_vce_min_v"] == pytest.approx(0.6, abs=1e-3)
+    assert result["loamp_vbc_max_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("port, expected", [(complex(50, 50), 20 * np.log10(50 / np.sqrt(100 ** 2 + 50 ** 2))),
+                                            (complex(50, -50), 20 * np.log10(50 / np.sqrt(100 ** 2 + 50 ** 2))),
+                                            (complex(20, 0), 20 * np.log10(30 / 70))])
+def test_port_match_of_known_impedances(port, expected):
+    print(f"checking the LO-port match of {port} ohm")
+    result = post_lo_path.run_figures(wave(record(port=port)), FREQUENCY, 8)
+    assert result["s11_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_port_voltage_and_current_swapped_change_the_match():
+    print("checking that the port voltage and current are not interchangeable")
+    columns = record(port=complex(75, 0))
+    columns["lo"], columns["ilo"] = columns["ilo"], columns["lo"]
+    result = post_lo_path.run_figures(wave(columns), FREQUENCY, 8)
+    assert result["s11_db"] > -1.0
 
 
 @pytest.mark.parametrize("duty", [0.45, 0.55])
@@ -79,9 +107,11 @@ def test_worst_over_runs_in_either_order(order):
     print(f"checking the worst of two runs given as {order}")
     runs = {
         "slow": {"gate_edge_ps": 130.0, "gate_swing_v": 1.5, "overlap_margin_v": 0.1, "duty_pct": 56.0,
-                 "vg0_headroom_v": 0.3, "chain_current_ma": 40.0},
+                 "vg0_headroom_v": 0.3, "chain_current_ma": 40.0, "s11_db": -12.0, "loamp_vce_min_v": 0.35,
+                 "loamp_vbc_max_v": 0.2},
         "fast": {"gate_edge_ps": 90.0, "gate_swing_v": 1.9, "overlap_margin_v": 0.4, "duty_pct": 47.0,
-                 "vg0_headroom_v": 0.5, "chain_current_ma": 30.0},
+                 "vg0_headroom_v": 0.5, "chain_current_ma": 30.0, "s11_db": -18.0, "loamp_vce_min_v": 0.5,
+                 "loamp_vbc_max_v": -0.1},
     }
     printed = dict(post_lo_path.figures({label: runs[label] for label in order}, "fast"))
     assert printed["gate_edge_ps"] == 130.0
@@ -90,13 +120,18 @@ def test_worst_over_runs_in_either_order(order):
     assert printed["duty_pct"] == 56.0
     assert printed["vg0_headroom_v"] == 0.3
     assert printed["chain_current_ma"] == 30.0
+    assert printed["lo_s11_db"] == -12.0
+    assert printed["loamp_vce_min_v"] == 0.35
+    assert printed["loamp_vbc_max_v"] == 0.2
     assert printed["overlap_margin_slow_v"] == 0.1 and printed["gate_edge_fast_ps"] == 90.0
+    assert printed["s11_fast_db"] == -18.0
 
 
 def test_missing_current_run_fails():
     print("checking that a missing current run fails")
     run = {"gate_edge_ps": 1.0, "gate_swing_v": 1.0, "overlap_margin_v": 1.0, "duty_pct": 50.0,
-           "vg0_headroom_v": 1.0, "chain_current_ma": 1.0}
+           "vg0_headroom_v": 1.0, "chain_current_ma": 1.0, "s11_db": -20.0, "loamp_vce_min_v": 0.5,
+           "loamp_vbc_max_v": 0.0}
     with pytest.raises(MeasureError, match="no run labelled"):
         post_lo_path.figures({"2g68": run}, "1g98")
 
@@ -122,10 +157,11 @@ def test_garbled_run_fails(text):
         post_lo_path.parse_run(text)
 
 
-def test_missing_column_fails(tmp_path, monkeypatch):
-    print("checking that a record without the chain current fails")
+@pytest.mark.parametrize("column", ["ichain", "ilo", "vce_gain"])
+def test_missing_column_fails(tmp_path, monkeypatch, column):
+    print(f"checking that a record without {column} fails")
     columns = record()
-    del columns["ichain"]
+    del columns[column]
     wavefile.write(tmp_path / "lo.txt", columns)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit):
