@@ -5,7 +5,7 @@ import sys
 
 from measure import MeasureError, print_figures, progress
 from measure import conversion, intercept, spectrum
-from model.bench import LO_HZ, RF_HZ, RF2_HZ, environment, finish, start, stop, write_deck
+from model.bench import LO_HZ, RF_HZ, RF2_HZ, SIMULATED_NS, cpu_seconds, environment, finish, start, stop, write_deck
 
 SCRIPT = "model.iip3_transistor"
 LEVELS_DBM = (-21.0, -15.0, -9.0)
@@ -93,6 +93,7 @@ def main():
         label = f"m{-lower['prf_dbm']:g}_m{-upper['prf_dbm']:g}"
         for side in ("low", "high"):
             printed.append((f"im3_slope_{label}_{side}", (upper[f"im3_{side}_dbm"] - lower[f"im3_{side}_dbm"]) / step))
+    printed += [("sim_span_ns", sum(SIMULATED_NS)), ("cpu_s", cpu_seconds())]
     print_figures(printed)
 
 
