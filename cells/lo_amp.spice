@@ -3,37 +3,73 @@
 .subckt lo_amp LO LOA FBK VDD VSS
 
 * input coupling and match
-* R1 and R2 are 40 and 220 ohm, not 50 and 200, because the finite loop gain leaves about
-* 12 ohm at the base; this keeps the input near 50 ohm and the gain near 4.
 XCIN LO IN cap_cmim w=129u l=129u              ; 25 pF, 9 ohm at 0.68 GHz
-XR1 IN BASE VSS rppd w=10u l=1.12u             ; 36 ohm, 10 um for the +6 dBm current
+XR1 IN BASE VSS rppd w=10u l=1.193u            ; 38 ohm unit, 10 um for the +6 dBm current
 Xwire_lo LO VSS cparasitic c=60f               ; 300 um from the pad
 Xwire_base BASE VSS cparasitic c=15f
 
-* gain stage
-XQ1A COL BASE VSS VSS npn13G2 Nx=10                    ; two halves of 3.2 mA, low RE for loop gain, self-heated
-XQ1B COL BASE VSS VSS npn13G2 Nx=10
-XM1 LOA CASG COL VSS sg13_hv_nmos w=160u l=0.45u ng=16  ; cascode takes the swing, 0.45 V overdrive
-XRL VDD LOA VSS rppd w=20u l=16.66u            ; 220 ohm puts LOA near the middle of its clipped swing
+* feedback, four R1 units in series
+XR2A FBK FEED1 VSS rppd w=10u l=1.193u
+XR2B FEED1 FEED2 VSS rppd w=10u l=1.193u
+XR2C FEED2 FEED3 VSS rppd w=10u l=1.193u
+XR2D FEED3 FEED VSS rppd w=10u l=1.193u
+XCFB FEED BASE cap_cmim w=81.6u l=81.6u        ; 10 pF DC block
+
+* steered pair
+* Each emitter has its own half of the tail, joined by CE at the LO frequency. The pair
+* then steers the whole tail at the LO but has a DC gain near one, so offsets at the
+* bases do not move LOA.
+XQA COLLECTOR BASE EMITTER VSS npn13G2 Nx=16   ; 0.27 mA per NX at rest, low RE for the loop gain
+XQB SPILL HELD HELDEMITTER VSS npn13G2 Nx=16
+XQTA EMITTER MIRROR VSS VSS npn13G2 Nx=8       ; 4.3 mA, 8 times the reference
+XQTB HELDEMITTER MIRROR VSS VSS npn13G2 Nx=8
+XRE EMITTER HELDEMITTER VSS rppd w=4u l=1.27u  ; 100 ohm sets the DC gain
+XCE EMITTER HELDEMITTER cap_cmim w=163u l=163u ; 40 pF, 6 ohm at 0.68 GHz
+XRK COLLECTOR EMITTER VSS rppd w=1u l=7.47u    ; 2 kohm keeps the cascode on while QA is cut off
+Xwire_emitter EMITTER VSS cparasitic c=10f
+Xwire_heldemitter HELDEMITTER VSS cparasitic c=10f
+
+* cascodes and mirror load
+* QB's current is mirrored into LOA, so LOA gets the whole tail as swing. The mirror
+* gives 0.8 of QB's current, and the rest of QA's current sets LOA near VDD - 1.1 V in RL.
+XM1 LOA CASCODE COLLECTOR VSS sg13_hv_nmos w=160u l=0.45u ng=16     ; takes the LOA swing
+XM2 RETURN CASCODE SPILL VSS sg13_hv_nmos w=160u l=0.45u ng=16      ; holds QB below 1.6 V
+XMPD RETURN RETURN VDD VDD sg13_hv_pmos w=250u l=0.45u ng=25        ; mirror input at 17 uA/um
+XMPL LOA RETURN VDD VDD sg13_hv_pmos w=200u l=0.45u ng=20           ; mirror output, 0.8 of QB
+XRL VDD LOA VSS rppd w=2u l=7.45u              ; 1 kohm
 Xwire_loa LOA VSS cparasitic c=30f             ; 150 um to the limiter
 
-* feedback
-XR2 FBK FB VSS rppd w=6u l=4.81u               ; 220 ohm
-XCFB FB BASE cap_cmim w=81.6u l=81.6u          ; 10 pF DC block
-XCF FBK FB cap_cmim w=8.11u l=8.11u            ; 100 fF lead across R2 for phase margin
+* tail reference
+XRREF VDD REFERENCE VSS rppd w=1u l=15.2u      ; 4 kohm, 0.49 mA
+XRS REFERENCE MIRROR VSS rppd w=1u l=3.25u     ; 910 ohm, clamp level above the diode
+XQREF MIRROR MIRROR VSS VSS npn13G2 Nx=1 selft=1e-6  ; 0.4 mW
 
-* base bias mirror
-XRREF VDD REF VSS rppd w=1u l=14.42u           ; 3.8 kohm, 0.64 mA reference
-XQREF REF REFB VSS VSS npn13G2 Nx=2                    ; 1:10 with Q1, self-heated at 0.5 mW
-XRBR REF REFB VSS rppd w=1u l=76.7u            ; 20 kohm cancels the base-current drop in RB
-XRB REF BASE VSS rppd w=1u l=7.47u             ; 2 kohm keeps the mirror off the input
+* QB's base at the input's DC
+XRHELD BASE HELD VSS rppd w=1u l=7.47u         ; 2 kohm
+XCHELD HELD VSS cap_cmim w=81.6u l=81.6u       ; 10 pF grounds QB's base at the LO
 
-* cascode gate at VGS + VBE
-* The replica runs at two thirds of the cascode density, so Q1 rests just below VCE = VBE
-* and stays below 1.6 V when a +6 dBm LO cuts it off.
-XRC VDD CASG VSS rppd w=1u l=24.88u            ; 6.5 kohm, 0.2 mA
-XMREP CASG CASG REP VSS sg13_hv_nmos w=7.5u l=0.45u ng=1  ; 1/21 of the cascode at 1/32 of its current
-XQREP REP REP VSS VSS npn13G2 Nx=1 selft=1e-6          ; 0.2 mA, 0.17 mW
-XCCAS CASG VSS cap_cmim w=44.67u l=44.67u      ; 3 pF holds the cascode gate
+* base clamps
+* A follower from VDD catches the base going low, and a common-emitter npn whose base
+* follows the input through CHIGH catches it going high. Both idle near 0.4 mA, which
+* also sets part of the small-signal match, and take the input current beyond what the
+* tail can steer.
+XMLOW VDD LOWCLAMP BASE VSS sg13_hv_nmos w=200u l=0.45u ng=10  ; 10 mA at 0.5 V of overdrive
+XMLOWREF LOWCLAMP LOWCLAMP REFERENCE VSS sg13_hv_nmos w=15u l=0.45u ng=1
+XMPLOW LOWCLAMP SOURCEGATE VDD VDD sg13_hv_pmos w=0.7u l=0.45u ng=1  ; 13 uA
+XCLOW LOWCLAMP VSS cap_cmim w=36.46u l=36.46u  ; 2 pF
+XQHIGH BASE HIGHCLAMP VSS VSS npn13G2 Nx=4     ; 3 mA per NX at a +6 dBm peak
+XCHIGH BASE HIGHCLAMP cap_cmim w=36.46u l=36.46u  ; 2 pF
+XRHIGH HIGHREF HIGHCLAMP VSS rppd w=1u l=7.47u ; 2 kohm
+XMPHIGH HIGHREF SOURCEGATE VDD VDD sg13_hv_pmos w=5.25u l=0.45u ng=1  ; 0.1 mA
+XQHIGHREF HIGHREF HIGHREF VSS VSS npn13G2 Nx=1 selft=1e-6            ; 1:4 with QHIGH, 0.08 mW
+
+* cascode gate at VGS + VBE + 0.9 V
+XRP SOURCEGATE VSS VSS rppd w=1u l=42u         ; 11 kohm, 0.18 mA
+XMP1 SOURCEGATE SOURCEGATE VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
+XMP2 CASCODE SOURCEGATE VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
+XMREP CASCODE CASCODE REPLICA VSS sg13_hv_nmos w=6u l=0.45u ng=1   ; cascode density
+XQREP REPLICA REPLICA SHIFT VSS npn13G2 Nx=1 selft=1e-6            ; 0.18 mA, 0.14 mW
+XRX SHIFT VSS VSS rppd w=1u l=18.7u            ; 4.9 kohm puts QA near 1 V of VCE
+XCCAS CASCODE VSS cap_cmim w=44.67u l=44.67u   ; 3 pF holds the cascode gate
 
 .ends lo_amp
