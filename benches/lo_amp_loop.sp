@@ -134,7 +134,9 @@ foreach frequency 0.68e9 2.68e9
     let vce_qtb = v(xamp.heldemitter)
     let vce_qhigh = v(xamp.base)
     let vce_qrep = v(xamp.replica) - v(xamp.shift)
-    foreach device q1 q2 q3 q4 qf1 qf2 qt qa qb qta qtb qhigh qrep
+    let vce_qref = v(xamp.mirror)
+    let vce_qhighref = v(xamp.highref)
+    foreach device q1 q2 q3 q4 qf1 qf2 qt qa qb qta qtb qhigh qrep qref qhighref
       meas tran run_vce_max max vce_$device from=10n to=30n
       if run_vce_max > $vce_max
         set vce_max = $&run_vce_max

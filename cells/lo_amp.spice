@@ -63,13 +63,13 @@ XRHIGH HIGHREF HIGHCLAMP VSS rppd w=1u l=7.47u ; 2 kohm
 XMPHIGH HIGHREF SOURCEGATE VDD VDD sg13_hv_pmos w=5.25u l=0.45u ng=1  ; 0.1 mA
 XQHIGHREF HIGHREF HIGHREF VSS VSS npn13G2 Nx=1 selft=1e-6            ; 1:4 with QHIGH, 0.08 mW
 
-* cascode gate at VGS + VBE + 0.9 V
+* cascode gate at VGS + VBE + 0.8 V
 XRP SOURCEGATE VSS VSS rppd w=1u l=42u         ; 11 kohm, 0.18 mA
 XMP1 SOURCEGATE SOURCEGATE VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
 XMP2 CASCODE SOURCEGATE VDD VDD sg13_hv_pmos w=10u l=0.45u ng=1
 XMREP CASCODE CASCODE REPLICA VSS sg13_hv_nmos w=6u l=0.45u ng=1   ; cascode density
 XQREP REPLICA REPLICA SHIFT VSS npn13G2 Nx=1 selft=1e-6            ; 0.18 mA, 0.14 mW
-XRX SHIFT VSS VSS rppd w=1u l=18.7u            ; 4.9 kohm puts QA near 1 V of VCE
+XRX SHIFT VSS VSS rppd w=1u l=17.14u           ; 4.5 kohm puts QA near 0.95 V of VCE
 XCCAS CASCODE VSS cap_cmim w=44.67u l=44.67u   ; 3 pF holds the cascode gate
 
 .ends lo_amp
