@@ -57,9 +57,13 @@ foreach power -3 0 6
     set stress_limb = $&limb
   end
 
-  * Take the LO amplifier's gain device over the whole run
-  let vce_gain = vecmin(v(xdut.xloamp.col))
-  let vbc_gain = vecmax(v(xdut.xloamp.base) - v(xdut.xloamp.col))
+  * Take the LO amplifier's two gain devices over the whole run
+  let vce_input = vecmin(v(xdut.xloamp.collector) - v(xdut.xloamp.emitter))
+  let vce_held = vecmin(v(xdut.xloamp.spill) - v(xdut.xloamp.heldemitter))
+  let vbc_input = vecmax(v(xdut.xloamp.base) - v(xdut.xloamp.collector))
+  let vbc_held = vecmax(v(xdut.xloamp.held) - v(xdut.xloamp.spill))
+  let vce_gain = (vce_input + vce_held - abs(vce_input - vce_held))/2
+  let vbc_gain = (vbc_input + vbc_held + abs(vbc_input - vbc_held))/2
   if vce_gain < $loamp_vce
     set loamp_vce = $&vce_gain
   end
