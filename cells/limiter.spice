@@ -3,8 +3,8 @@
 .subckt limiter LOA LIMP LIMN VDD VSS
 
 * capacitive divider from LOA
-XCTOP LOA INP cap_cmim w=9.95u l=9.95u         ; 150 fF
-XCBOT INP VSS cap_cmim w=14.09u l=14.09u       ; 300 fF, 3.2:1 from LOA with the base
+XCTOP LOA INP cap_cmim w=16.6u l=16.6u         ; 420 fF
+XCBOT INP VSS cap_cmim w=14.09u l=14.09u       ; 300 fF, 1.8:1 from LOA with the base
 XRINP VCMI INP VSS rppd w=0.5u l=19.19u        ; 10 kohm bias
 XRINN VCMI INN VSS rppd w=0.5u l=19.19u        ; 10 kohm, equal base-current drop
 XCINN INN VSS cap_cmim w=36.46u l=36.46u       ; 2 pF holds the idle input

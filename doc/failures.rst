@@ -236,6 +236,42 @@ current above the input peak (about 13 mA, beyond the 8 mA budget) or a
 complementary input stage that stays in its loop on both halves, either of
 which changes the plan.
 
+Three more attempts were made once the plan allowed a steered current, each
+in lo_amp_loop at tt. The stage that was kept follows them.
+
+1. An emitter-coupled npn13G2 pair (8 mA tail, RL = 150 ohm under an
+   sg13_hv cascode, R1 = 30 ohm, R2 = 120 ohm) gave 65 to 67 ohm and a gain
+   of 1.3, an LO-port S11 of -6.1 dB at +6 dBm, LOA only 0.47 to 0.56 V pp
+   and a base-collector junction forward by 0.68 V. Once the pair is
+   steered its base is at high impedance, and the input current flows
+   through R2 into LOA, which has 150 ohm behind it rather than a stiff
+   1 V square, so the port sees about R1 + R2 + RL and the base swings
+   0.5 V. The pair's transconductance, a quarter of a common-emitter
+   stage's at the same current, gave a loop gain near 1.5.
+2. MOS followers at the base (a 400 um sg13_hv PMOS for the upward clamp)
+   and a PMOS current source with 500 ohm at LOA left a forward
+   base-collector junction of 0.56 V at +6 dBm and LOA at 0.4 to 0.7 V pp.
+   The hv PMOS follower gave only 4 mA at 0.5 V of overdrive, R2 loaded LOA
+   while the base was held, and with LOA at high impedance its DC level
+   moved 24 V per volt of offset between the bases.
+3. Class-AB sg13_hv followers between FBK and R2 lifted LOA to 1.2 to
+   1.6 V pp at 0.68 GHz, but their gate capacitance loaded LOA, the loop's
+   unity-gain frequency fell to 2.3 GHz, the input rose to 61 to 84 ohm and
+   S11 reached -5.5 dB at +6 dBm and 2.68 GHz. The PMOS follower's gate also
+   had to sit near 0.2 V at 3.0 V and -40 C.
+
+Fix: the pair is kept with split tails (4.3 mA each) joined by 40 pF, so it
+steers the whole 8.6 mA at the LO and has a DC gain near one, and QB's
+current is mirrored into LOA by an hv PMOS mirror. Clamps at the base (an
+sg13_hv NMOS follower from VDD for the low side, an AC-coupled npn13G2 for
+the high side) take the input current beyond what the tail can steer, so
+the port stays matched and the pair never saturates. R2 is four units of
+R1 (38 ohm) in series, exactly four times. lo_amp_loop gives the pair at
+least 0.48 V of VCE and at most 0.33 V of forward VBC over -3 to +6 dBm at
+0.68 and 2.68 GHz at every CI corner and the three crossings, and an S11 of
+-13.9 dB or better. The clamps' idle current lowers the small-signal input
+by a few ohms, so the match is not set by R1 and the loop gain alone.
+
 Gate edges at 0.68 GHz at ss, 3.0 V, 90 C
 -----------------------------------------
 
