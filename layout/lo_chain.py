@@ -3,17 +3,18 @@
 import os
 import sys
 
-# Sizes (um): fingers a stage, and each coupled stage's MIM side and self-bias resistor
+# Sizes (um): fingers a stage, PMOS finger widths, and each coupled stage's MIM side and self-bias resistor
 L_GATE = 0.45
 N_FINGER_W = 2.0
 P_FINGER_W = 4.0
-FINGERS = [6, 6, 8, 11, 15, 20, 27, 36]
+FINGERS = [6, 6, 8, 10, 12, 16, 40, 54]
+P_WIDTHS = [4.0, 4.0, 4.0, 4.0, 4.0, 4.0, 4.0, 3.5]
 COUPLING = {              # stage: MIM side, resistor kind, w, l
     1: (20.0, "rhigh", 0.5, 2.4),
     2: (20.0, "rhigh", 0.5, 2.4),
     3: (23.0, "rhigh", 0.5, 2.4),
-    5: (25.8, "rhigh", 0.5, 2.4),
-    8: (40.0, "rppd", 1.0, 11.2),
+    5: (6.8, "rhigh", 0.5, 2.4),
+    7: (12.2, "rhigh", 0.5, 2.4),
 }
 GAP = 5.0                 # before each stage, holds its risers
 EDGE = 3.0                # left of the first gap, holds the rail straps
@@ -102,16 +103,17 @@ CAP_ROW = CAP_VIA + 1.05 + 0.6 + 2.0
 # Stage slots: wide enough for the stage, and for its MIM where the next stage is coupled
 stages = []
 x = EDGE
-for k, fingers in enumerate(FINGERS, 1):
+for k, (fingers, p_width) in enumerate(zip(FINGERS, P_WIDTHS), 1):
     nmos = pcell("nmosHV", w=f"{N_FINGER_W * fingers:.2f}u", ws=f"{N_FINGER_W:.2f}u",
                  l=f"{L_GATE}u", ng=str(fingers))
-    pmos = pcell("pmosHV", w=f"{P_FINGER_W * fingers:.2f}u", ws=f"{P_FINGER_W:.2f}u",
+    pmos = pcell("pmosHV", w=f"{p_width * fingers:.2f}u", ws=f"{p_width:.2f}u",
                  l=f"{L_GATE}u", ng=str(fingers))
     width = db.Region(nmos.begin_shapes_rec(layer("Activ"))).merged().bbox().width() * layout.dbu
     slot = GAP + width
     if k in COUPLING and k + 1 in COUPLING:
         slot = max(slot, COUPLING[k][0] + 3.5)
-    stages.append({"k": k, "gap": x, "x0": x + GAP, "width": width, "nmos": nmos, "pmos": pmos})
+    stages.append({"k": k, "gap": x, "x0": x + GAP, "width": width, "nmos": nmos, "pmos": pmos,
+                   "p_width": p_width})
     x += slot
 chain_end = x
 right_edge = chain_end + GAP + EDGE
@@ -133,10 +135,10 @@ for stage in stages:
             rect("Metal1", xs - STRIP_W / 2, P_ROW, xs + STRIP_W / 2, VDD_RAIL[1])
         else:
             rect("Metal1", xs - STRIP_W / 2, N_ROW, xs + STRIP_W / 2, MIDDLE)
-            rect("Metal1", xs - STRIP_W / 2, P_ROW, xs + STRIP_W / 2, P_ROW + P_FINGER_W)
+            rect("Metal1", xs - STRIP_W / 2, P_ROW, xs + STRIP_W / 2, P_ROW + stage["p_width"])
             via_column(xs, N_ROW, MIDDLE)
-            via_column(xs, P_ROW, P_ROW + P_FINGER_W)
-            rect("Metal2", xs - STRIP_W / 2, N_ROW, xs + STRIP_W / 2, P_ROW + P_FINGER_W)
+            via_column(xs, P_ROW, P_ROW + stage["p_width"])
+            rect("Metal2", xs - STRIP_W / 2, N_ROW, xs + STRIP_W / 2, P_ROW + stage["p_width"])
 
     # Run the output bar to where the next stage takes it
     if k == len(stages):
