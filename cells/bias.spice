@@ -128,10 +128,10 @@ Xdec_g0 VG0 VSS cap_cmim w=80u l=80u
 
 * LO chain rail reference, riding on VSSL
 XMPR RREF PG VDD VDD sg13_hv_pmos w=20u l=2u
-XRRF RREF RRX VSS rppd w=1u l=60u ; PTAT part that cancels the VBE slope
+XRRF RREF RRX VSS rppd w=1u l=57u ; PTAT part that sets the reference at its zero-TC point, 1.045 V
 XQRR RRX RRX VSSL VSS npn13G2 Nx=1 selft=1e-6
-XRDA VDD TAP VSS rhigh w=2u l=58u ; taps 0.35 of the span
-XRDB TAP VSSL VSS rhigh w=2u l=31u
+XRDA VDD TAP VSS rhigh w=2u l=58u ; taps 0.34 of the span, 3.035 V at typical
+XRDB TAP VSSL VSS rhigh w=2u l=30.6u
 
 * rail error amplifier
 XMLT RT PG VDD VDD sg13_hv_pmos w=40u l=2u ng=2 ; 40 uA
@@ -144,10 +144,38 @@ XCM REG VSSL cap_cmim w=60u l=60u ; Miller capacitor splits the gate and rail po
 
 * rail shunt
 XMSH SHUNT REG VSS VSS sg13_hv_nmos w=2000u l=0.45u ng=100 ; 1 ohm at 3.0 V, carries the chain
-XMPM VSSL PG VDD VDD sg13_hv_pmos w=100u l=2u ng=5 ; 0.1 mA keeps the shunt biased without LO
 Xdec_ssl1 VSSL VSS cap_cmim w=300u l=300u ; 135 pF
 Xdec_ssl2 VSSL VSS cap_cmim w=300u l=300u
 Xdec_ssl3 VSSL VDD cap_cmim w=300u l=300u
+
+* rail catch
+* A fast loop beside the slow one. A common-gate sense on VSSL drives the base
+* of an npn source from VDD into the rail, which catches VSSL within about
+* 2 ns when the chain's current falls faster than the shunt follows. A slow
+* loop through a monitor npn trims the sense gate, so the source stands at
+* 0.3 mA whatever the offsets of the sense and its mirrors.
+XMQS SENSE SENSEGATE VSSL VSS sg13_hv_nmos w=50u l=0.5u ; near weak inversion, for the most current per mV of sag
+XMQP SENSE SENSE VDD VDD sg13_hv_pmos w=5u l=0.5u
+XMQM PUSHBASE SENSE VDD VDD sg13_hv_pmos w=20u l=0.5u ; four times the sense current into the base node
+XMQN PUSHBASE VSINK VSS VSS sg13_hv_nmos w=24u l=1u ; 240 uA taken off, so only the excess reaches the base
+XRQB PUSHBASE PUSHREF VSS rppd w=1u l=4u ; 1.1 kohm damps the base node, which the npn's current gain alone left ringing
+XQQR PUSHREF PUSHREF VSSL VSS npn13G2 Nx=1 selft=1e-6 ; a few uA
+XQQP1 PUSHCOL PUSHBASE SHUNT VSS npn13G2 Nx=10 selft=1e-6 ; 30 NX carry the 30 mA step at 1 mA per NX
+XQQP2 PUSHCOL PUSHBASE SHUNT VSS npn13G2 Nx=10 selft=1e-6
+XQQP3 PUSHCOL PUSHBASE SHUNT VSS npn13G2 Nx=10 selft=1e-6
+XMQC VDD PUSHCASC PUSHCOL VSS sg13_hv_nmos w=1000u l=0.45u ng=50 ; holds the source's VCE near 1 V, 30 mA at 1 V of VGS
+XMQG PUSHCASC PG VDD VDD sg13_hv_pmos w=5u l=2u ; 5 uA
+XMQD PUSHCASC PUSHCASC PUSHCASCLOW VSS sg13_hv_nmos w=2u l=2u ; long, so the cascode gate stands above the cascode's VGS
+XQQD PUSHCASCLOW PUSHCASCLOW VSSL VSS npn13G2 Nx=1 selft=1e-6
+XCQH PUSHCASC VSSL cap_cmim w=60u l=60u ; 5 pF holds the cascode gate while its source falls 0.4 V
+XQQM MONITORCOL PUSHBASE VSSL VSS npn13G2 Nx=1 selft=1e-6 ; a thirtieth of the source
+XMQK MONITOR PUSHCASC MONITORCOL VSS sg13_hv_nmos w=10u l=0.45u
+XMQT MONITOR PG VDD VDD sg13_hv_pmos w=10u l=2u ; 10 uA against the monitor sets the standing 0.3 mA
+XMQI SENSEREF PG VDD VDD sg13_hv_pmos w=60u l=2u
+XMQR SENSEREF SENSEREF VSSL VSS sg13_hv_nmos w=50u l=0.5u ; replica of the sense, anchors the trim
+XRQM MONITOR SENSEREF VSS rppd w=1u l=37u ; 10 kohm sets a trim gain near 70, finite so the operating point converges
+XRQF MONITOR SENSEGATE VSS rhigh w=0.5u l=700u ; 1.8 Mohm and 2 pF, slow against an LO gap
+XCQF SENSEGATE VSS cap_cmim w=36u l=36u
 
 * wire loads
 Xwire_vcm VCM VSS cparasitic c=60f ; 300 um to the balun centre tap
