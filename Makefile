@@ -11,7 +11,7 @@ BLOCKS = quad lo_chain
 RUN ?= build/signoff/ilomix
 LABEL ?= sign-off run in $(RUN)
 
-.PHONY: mixer bench test signoff probes im3 iip3-transistor clean layout extracted pictures datasheet
+.PHONY: mixer bench test signoff probes im3 iip3-transistor lo-gap-long clean layout extracted pictures datasheet
 
 # Run the whole mixer at typical
 mixer: extracted
@@ -40,6 +40,12 @@ im3: extracted
 iip3-transistor: extracted
 	/usr/bin/time -f "iip3-transistor: %e s wall, %U s CPU" \
 		signoff sim benches/long.toml iip3_transistor --corner tt --samples 0 --out build/signoff/iip3
+
+# Run the LO path through a 1 us LO pause at the CI corners and the two lo_gap crossings, outside CI
+lo-gap-long: extracted
+	signoff sim benches/long.toml lo_gap_long --corner tt,slow_cold,fast_hot -j 3 --out build/signoff/gap_long
+	signoff sim benches/long.toml lo_gap_long --corner slow_cold --at temp=90 -j 1 --out build/signoff/gap_long_ss_hot
+	signoff sim benches/long.toml lo_gap_long --corner fast_hot --at temp=-40 -j 1 --out build/signoff/gap_long_fast_cold
 
 clean:
 	rm -rf build
