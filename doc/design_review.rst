@@ -305,3 +305,101 @@ by 0.3 % or less, a shift common to both that adds overlap rather than skew.
 Mismatch of the overlap margin is judged at tt only, while ss, 3.0 V, 90 C
 is where skew matters most, and an idle chain is a high-gain amplifier for
 any interference on its input. These stay notes.
+
+Review of the plan for modes and the drawn core
+-----------------------------------------------
+
+After the corners closed and the model landed, the plan changed again: a
+DC-coupled back for the LO chain, a push-pull rail regulator, an EN shutdown
+mode, an LO amplifier that clips without saturating, a model that commutes
+each switch by its own overdrive, and a drawn core. One reviewer with no part
+in it read the specification, the revised plan, the findings above and the
+cells, and worked cases by hand at the limits and the mode changes. Each
+finding is listed with what covers it now. DR-17 and DR-20 belong to the EN
+mode, and DR-22 and DR-23 to the model's per-switch commutation, neither of
+which is built yet, so their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-17
+     - EN low at 3.6 V lets VSSL rise toward VDD while the shunt's gate
+       sits near VSS, so the 2000 um shunt, the error amplifier's PMOS on
+       TAP and an unreferenced follower see about 3.6 V across a gate.
+     - Blocks the EN mode
+     - Not built yet: ilomix has no EN input so far. The plan gives the
+       shunt and the error amplifier's output an sg13_hv cascode with its
+       gate at VDD and ties the follower's gate to VSSL in shutdown.
+     - None yet; listed as ``en_mode`` on ``signoff/pending``.
+   * - DR-18
+     - A span allowed to reach 3.2 V puts a DC-coupled gate at about 3.37 V,
+       and a stage coupled at 0.5 whose driver rests through a 1 us gap
+       reaches 3.34 V. The rail reference lay below its zero-TC point, so
+       the span rose 40 to 90 mV at -40 C.
+     - Fails a row (gate stress in lo_gap)
+     - Behind the AC-coupled front every chain stage is DC-coupled or
+       coupled at a ratio of 0.35. The rail reference sits near its zero-TC
+       point and the regulator is push-pull, so the span holds within
+       3.10 V.
+     - lo_gap pauses the LO for 20 ns at every corner (rows
+       lo_gap_gate_stress and lo_gap_span), with both rows again at ss,
+       3.0 V, 90 C and at ff, 3.6 V, -40 C. rail_step steps a stand-in
+       chain load from 40 to 10 mA and back (rows rail_step_span and
+       rail_step_span_fast_cold). ``make lo-gap-long`` pauses the LO for
+       1 us at the same five points, outside CI, because the chain runs
+       free in a pause (``signoff/pending``).
+   * - DR-19
+     - At +6 dBm with R2/R1 = 4 and a 50 ohm match the loop asks the LO
+       amplifier for 5.06 V pp against 2.55 to 3.15 V of room. A
+       common-emitter npn has no current limit at its bottom clip, so it
+       saturated (0.09 V of VCE).
+     - Blocks the design (saturation at every corner)
+     - The LO amplifier is an emitter-coupled npn13G2 pair that steers a
+       limited tail, with base clamps that take the input current beyond
+       it, and R2 is four units of R1.
+     - lo_path prints the pair's smallest VCE, its largest forward VBC and
+       the LO-port S11 at 0.68 and 2.68 GHz and -3, 0 and +6 dBm (rows
+       loamp_vce_lo_path and lo_port_s11), and lo_drive the same VCE over
+       its three LO powers (row loamp_vce_lo_drive). lo_amp_loop prints
+       both unity-gain crossings of the new loop (rows lo_amp_phase_margin
+       and lo_amp_phase_margin_lower).
+   * - DR-20
+     - With EN low and the LO at +6 dBm, the LO amplifier's resistor
+       references either draw about 16 mA or, cut, leave the base swinging
+       to a reverse VBE past 1.0 V.
+     - Fails a row once the EN mode exists
+     - Not built yet. The plan shorts the amplifier's base to VSS through
+       an sg13_hv NMOS of about 10 ohm in shutdown.
+     - None yet; listed as ``en_mode`` on ``signoff/pending``.
+   * - DR-21
+     - A whole-mixer transient costs about 3 CPU s per simulated ns, so an
+       EN bench on the whole mixer or a slow duty loop would add hours of
+       CPU to CI.
+     - Blocks CI's 30 minutes
+     - The chain's back is sized for its duty without a loop, and its two
+       coupled stages at 0.35 reset the duty. Every bench prints its
+       simulated span (sim_span_ns) and its CPU time (cpu_s, from ngspice's
+       own analysis time through measure.cost).
+     - The CI time printed at the end of ``.ci/run``; sim_span_ns and cpu_s
+       of every bench in the sign-off run's values.
+   * - DR-22
+     - The model commutes by the LO voltage alone and reads 4.5 dB above
+       the transistors' IIP3 at tt and below them at slow_cold.
+     - Fails iip3_2g0 as a statement about the circuit
+     - Not built yet. The plan commutes each switch by its own gate-to-
+       channel overdrive.
+     - None yet; listed as ``model_per_switch`` on ``signoff/pending``.
+   * - DR-23
+     - At -21 dBm a tone the transistor IM3 products lie 32 dB below the
+       one-tone residue taken off them, so a few per cent of difference
+       between the runs sets them.
+     - Gives a wrong transistor intercept
+     - Not built yet. The plan reruns one level at a ten times tighter
+       tolerance and prints the IM3 slope.
+     - None yet; listed as ``model_per_switch`` on ``signoff/pending``.

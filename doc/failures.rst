@@ -616,13 +616,20 @@ Attempts, each with the same LO pause:
    the 2.9 V span, but two of four samples at ss, 3.0 V, 90 C still stalled
    or slowed (277 ps and 1.9 ns edges).
 
-The chain of attempt 1 is kept, on the 3.05 V span, because a chain that
-stops at ss, 3.0 V, 90 C on ordinary mismatch fails at a corner of the
-specified range, while the gate stress of the kept chain comes only when the
-LO stops. The row lo_gap_gate_stress is open on
-``signoff/pending`` with its figures. What is left is a coupling of 0.55 or
-less at stage 8 with a wider last stage, or a rail regulator whose span holds
-when the chain's current falls, each a change of the plan.
+The chain of attempt 1 was kept for a while, on the 3.05 V span, because a
+chain that stops at ss, 3.0 V, 90 C on ordinary mismatch fails at a corner
+of the specified range, while the gate stress of that chain came only when
+the LO stopped.
+
+Fix, after the plan changed: behind the AC-coupled front, stages 4, 6 and 8
+are DC-coupled and stages 5 and 7 are coupled at a ratio of 0.35 and
+self-biased, so a coupled input that settles at its threshold can be carried
+only 0.35 of the span from there. The two coupled stages set the duty again,
+because a DC-coupled stage at ss and 90 C stretches a duty error by about two
+and a few mV of mismatch moved the duty of a wholly DC-coupled back by 10 %.
+Stages 7 and 8 are wider (40 and 54 fingers) to drive the quad. The rail
+regulator became push-pull (the entry on the rail span below). lo_gap then
+gave 3.15 V as the largest gate voltage at tt and 90 C with the 20 ns pause.
 
 TIA headroom in the whole mixer
 -------------------------------
@@ -710,3 +717,51 @@ inverted to first order, whose slope turns negative at large currents.
 Fix: the branch current is a node of the model, and the branch voltage is
 written exactly as sum_res*i + sum_res3*i^3, which is monotonic for the
 positive sum_res3 that every corner fits.
+
+LO path at ss, 3.0 V, 90 C with the steered-pair LO amplifier
+-------------------------------------------------------------
+
+With the steered pair, its mirror load and base clamps, lo_path_2g68 at ss,
+3.0 V, 90 C gave a 181 ps gate edge, -0.70 V of overlap margin and 14 % duty,
+against 117 ps, 0.35 V and 55 % with the common-emitter stage. At -3 dBm and
+2.68 GHz LOA swings 0.65 V pp against 1.43 V pp before, the limiter base
+0.10 V against 0.23 V, and LIMP 0.46 V pp against 0.59 V pp. The same corner
+gives 57 to 71 ohm of small-signal input at the top of the band.
+
+Cause: the closed-loop gain is 1.8 to 2.2 instead of 3.7 to 4. The pair and
+mirror give about half the transconductance of the common-emitter stage at
+the same current, and the hv PMOS mirror and cascodes put the loop's
+unity-gain frequency at 2.4 GHz at this corner against 11.9 GHz before. Ten
+per cent more tail current moved the input by 1 ohm and worsened the
+base-collector voltage.
+
+Fix: the limiter's capacitive divider went from 3.2:1 to 1.8:1 (420 fF over
+300 fF), so the limiter base gets more of the smaller swing. With the old
+chain lo_path_2g68 there then gave 118 ps and 0.39 V (a 2.2:1 divider gave
+only 3 mV of overlap margin), and with the chain of the entry above 110 ps,
+0.41 V and 49.3 % duty. lo_amp_loop at ff, 3.6 V, -40 C gave a limiter base
+swing of 0.46 V at +6 dBm against the 0.5 V of DR-1. The small-signal input
+at ss, 3.0 V, 90 C (57.6 to 71 ohm) stays outside the plan's 50 ohm within
+20 %, while the LO-port S11 from the transient is -13.6 dB there.
+
+Chain runs free in an LO pause
+------------------------------
+
+A run of the LO path at tt with no LO at all (150 ns) showed LOP and the
+back of the chain swinging from rail to rail at 390 MHz, the chain drawing
+11 to 74 mA, VSSL rippling by 49 mV and the quad gates by 2.1 V. A 1 us
+pause costs about 1000 CPU seconds in lo_gap because the solver follows the
+oscillation through the whole pause. The old chain's 1 us pause cost as much
+(145,820 time points, a step of 7 ps on average), so it probably ran free
+too, but only the new chain's idle run was recorded.
+
+Cause, not yet shown by a run that removes it: the self-biased front sits
+at its threshold without LO, where three stages have a gain of several
+hundred between their coupling corners. The NMOS sources of the front sit on
+VSSL, so the ripple that the back's current puts on VSSL is an input to the
+front, and the loop through the shared rail closes with gain above one. No
+fix has been tried. Candidates are a front on its own filtered rail, or a
+front that idles away from its threshold. The case is open on
+``signoff/pending``, and the 1 us pause runs outside CI (``make
+lo-gap-long``).
+
