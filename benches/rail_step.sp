@@ -2,12 +2,11 @@ VSSL rail through a step of the chain's current
 * The LO chain is replaced by its load between VDD and VSSL: 76 ohm carries
 * the chain's 40 mA at the span, and a conductance of 1/101 ohm takes 30 mA of
 * it away from 20 ns to 80 ns, switching in 1 ns, as the chain's current does
-* when the LO stops and starts. The run starts from the operating point, with
-* the TIA and the held quad attached as in bias_loop, where the load is a
-* plain resistor: a current source in the load left the operating point
-* without a solution at tt.
-
-.include "$ROOT/benches/bias_nodeset.spi"
+* when the LO stops and starts. The run starts from the operating point,
+* where the load is a plain resistor: a current source in the load left the
+* operating point without a solution at tt. The TIA is left out, because the
+* rail does not feed it, and with it attached the operating point failed at
+* ss, 3.0 V, 90 C.
 
 * Shunt every node with 1 Tohm, for the operating point at ff, 3.05 V, 90 C
 .options rshunt=1e12
@@ -15,9 +14,6 @@ VSSL rail through a step of the chain's current
 Vdd vdd 0 {vdd}
 
 Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
-Xtia sump sumn ifp ifn ifp ifn vdd 0 vtail vcasc vbleed vfcasc vsink tia
-Xquad vcm vcm sump sumn 0 0 vg0 vg0 0 quad
-Rload ifp ifn 400
 
 * Chain load: 40 mA at the span while the LO runs, 10 mA while it is away
 Rchain vdd vssl 76
