@@ -14,10 +14,11 @@ current at low impedance, so the TIA sets the linearity. The TIA is a
 cascoded npn13G2 pair with Rf and Cf feedback and emitter-follower outputs.
 It has no common-mode feedback. PMOS sources bleed seven eighths of its
 collector current, and a slow replica servo sets them so that the output
-common mode equals VCM. The LO path amplifies the 50 ohm sine by about four,
-limits it in a cascoded HBT pair, and squares it into two overlapping phases
-with two chains of eight thick-oxide inverters. The chains run on a 3.05 V
-span that the bias block regulates below VDD. The switch gates are
+common mode equals VCM. The LO path amplifies the 50 ohm sine in a steered
+npn13G2 pair that clips at about 1 V peak to peak, limits it in a cascoded
+HBT pair, and squares it into two overlapping phases
+with two chains of eight thick-oxide inverters. The chains run on a span of
+about 3.03 V that a push-pull regulator in the bias block holds below VDD. The switch gates are
 AC-coupled from the chains and biased from VG0, so the two phases cross above
 the switches' turn-on at every corner.
 
@@ -25,8 +26,8 @@ the switches' turn-on at every corner.
 
     RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
                        │ RFCT                 ▲ AC-coupled gates, bias VG0
-                       └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, VSSL regulator]
-    LO ──[LO amp −4]── LOA ──(÷3)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
+                       └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, push-pull VSSL regulator]
+    LO ──[LO amp, steered pair, R2/R1 = 4]── LOA ──(÷1.8)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
 
 The balun is a lumped transformer model (9 nH primary, coupling 0.95, Q of 20
 at 2 GHz) outside the drawn core. The switching quad and the LO chain are
@@ -324,9 +325,15 @@ operating point, under 1.0 V of reverse VBE, and at most 2.2 mA per NX at
 typical (3 mA per NX anywhere).
 
 **Thick-oxide gates.** The LO chain runs between VDD and VSSL, a rail that
-the bias block's shunt regulator holds at VDD - 3.05 V, or at VSS where that
-would lie below it. A chain gate therefore sees the 3.05 V span and the
-overshoot of its edges, never the whole 3.6 V supply. The switch gates are
+the bias block holds at about VDD - 3.03 V, or near VSS where that would lie
+below it. The rail reference (an npn13G2 VBE plus a PTAT drop, rppd over
+rppd) sits near its zero-TC point. The regulator is push-pull. A 2000 um
+sg13_hv shunt sinks the chain's current under a slow error amplifier, and an
+npn13G2 source from VDD, driven by a fast common-gate sense of VSSL, catches
+the rail within a few ns when the chain's current falls faster than the
+shunt follows. A slow loop trims the sense so that the source stands at
+about 0.3 mA. A chain gate therefore sees the span and the overshoot of its
+edges, never the whole 3.6 V supply. The switch gates are
 not driven from the chain directly. Each is AC-coupled from a chain output
 through a 0.9 pF MIM capacitor and biased through 6.8 kohm from
 VG0 = VCM + VT + 0.3 V, where VT comes from a replica switch with its source
@@ -345,13 +352,17 @@ at least 0.6 um (NMOS) and 0.5 um (PMOS). The switches and the chain use
 0.45 um, as the kit's own 3.3 V I/O level shifters do with full gate swing
 (DR-7 of the design review).
 
-One case is not met. When the LO stops and starts again, the front of the
-chain drifts back to its threshold, and the DC-coupled stages behind it turn
-that drift into single full edges. The self-bias pulls the AC-coupled input
-of the last stage to its threshold between two such edges, and the next edge
-carries it a whole coupled span past a rail. lo_gap stops a +6 dBm LO for
-20 ns and measures this case in the ``lo_gap_gate_stress`` row, which is
-open (see Open items).
+Behind the chain's AC-coupled, self-biased front, stages 4, 6 and 8 are
+DC-coupled and stages 5 and 7 are coupled at a ratio of 0.35 and
+self-biased, which sets the duty again. An input that settles at its
+threshold while its driver rests at a rail can be carried only 0.35 of the
+span from there, so a pause of the LO cannot put a chain gate past a rail.
+lo_gap stops a +6 dBm LO for 20 ns and starts it again, and prints the
+largest gate voltage of any sg13_hv device of the LO path and the largest
+span (rows ``lo_gap_gate_stress`` and ``lo_gap_span``). rail_step steps a
+stand-in load of the chain from 40 to 10 mA in 1 ns and back (row
+``rail_step_span``). ``make lo-gap-long`` runs a 1 us pause outside CI,
+because without LO the chain runs free at about 390 MHz (see Open items).
 
 **npn13G2 breakdown.** No npn13G2 may carry a large swing across its
 collector and emitter, so every stage that swings is cascoded or takes its
@@ -367,10 +378,17 @@ swing on an sg13_hv device.
   cascode share VDD - VCM, and the reference falls with temperature.
 - The limiter pair is cascoded, and its 0.7 V swing is the most that its
   emitter followers take below 1.6 V of VCE.
-- The LO amplifier's 2.5 V swing sits on the drain of an sg13_hv NMOS
-  cascode. Its gate replica rests the npn13G2 gain device just below
-  VCE = VBE, so the device stays below 1.6 V when a +6 dBm LO cuts it off.
-  A 3:1 capacitive divider keeps the limiter base within 0.5 V peak.
+- The LO amplifier is an emitter-coupled npn13G2 pair (Nx = 16 a side)
+  under sg13_hv NMOS cascodes. Its tail is split in two halves of 4.3 mA
+  joined by 40 pF, so the pair steers the whole 8.6 mA at the LO and has a
+  DC gain near one. The input side drives LOA through its cascode, and the
+  other side's current is mirrored into LOA, so LOA swings about 1 V peak to
+  peak at most. Clamps at the base (an sg13_hv follower from VDD for the
+  low side, an AC-coupled npn13G2 for the high side) take the input current
+  beyond what the tail can steer, so neither pair device saturates and the
+  port stays matched. R2 is four units of R1 (38 ohm) in series, exactly
+  four times R1. A 1.8:1 capacitive divider keeps the limiter base within
+  0.5 V peak.
 
 At the absolute maximum input the TIA output clips. NMOS diodes across the
 TIA collectors then carry the idle side's load current, and a 5 kohm
@@ -415,21 +433,16 @@ Open items
 These items of the project's pending list (``signoff/pending``, which
 ``.ci/run`` prints) were open when this datasheet was written.
 
-- ``lo_gap_gate_stress`` is unmet after three recorded attempts, given in
-  the Design failures document under "Chain gate stress when the LO stops".
-  Chains DC-coupled behind the front on a 2.9 V span met it in those
-  attempts but stalled on mismatch at ss, 3.0 V and 90 C, so the kept chain
-  fails only when the LO stops. The fix needs a change of the plan, either a
-  coupling of 0.55 or less at a wider last stage or a rail regulator that
-  holds the span when the chain's current falls.
-- The LO amplifier's gain device saturates from 0 dBm of LO, with its
-  base-collector junction forward, as the Design failures document records
-  under "LO amplifier saturates from 0 dBm". The limiter base stays within
-  0.5 V peak (``dr1_limiter_base_swing``), and the gain and LO-power rows
-  are met in the results table. The fix needs about 13 mA of standing
-  current or a complementary input stage, either a change of the plan.
+- The LO chain runs free at about 390 MHz from rail to rail when the LO is
+  absent, because its self-biased front amplifies the ripple that the back
+  puts on the shared VSSL (Design failures, "Chain runs free in an LO
+  pause"). No fix has been tried yet. For the same reason the 1 us LO pause
+  costs about 1000 CPU seconds a corner and runs outside CI.
 - No area of the whole macro is given, because only the quad and the LO
-  chain are drawn.
+  chain are drawn, and the whole-mixer rows take the LO amplifier, the
+  limiter, the TIA and the bias block as schematics.
+- The EN shutdown mode and the model's per-switch commutation of the plan
+  are not built yet.
 
 Regenerating the tables and plots
 ---------------------------------

@@ -9,13 +9,15 @@ amplifier (TIA). The TIA sets the linearity. It avoids common-mode feedback by
 bleeding three quarters of its collector current through PMOS sources, and a
 slow replica servo holds its output common mode at VCM. The LO path squares a
 50 ohm sine of -3 to +6 dBm into two overlapping phases with an inverter chain
-of thick-oxide devices running on a regulated 3.05 V span.
+of thick-oxide devices running on a span of about 3.03 V that a push-pull
+regulator holds below VDD. The LO amplifier at the LO port is an npn13G2 pair
+that steers a limited current, so it clips without saturating.
 
 ```
  RF ──[RF balun n=0.75, CT]── RFP/RFN ──[quad 4× hv NMOS]── SUMP/SUMN ──[TIA Rf‖Cf, Cv]── IFP/IFN ──(400 Ω)
                     │ RFCT                 ▲ AC-coupled gates, bias VG0
-                    └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, VSSL regulator]
- LO ──[LO amp −4]── LOA ──(÷3)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
+                    └── VCM ◄─[bias: PTAT, VCM, VG0, bleed servo, push-pull VSSL regulator]
+ LO ──[LO amp, steered pair, R2/R1 = 4]── LOA ──(÷1.8)──[limiter + EF]── LIMP/LIMN ──[LO chain, 2 × 8 inverters, VDD..VSSL]── LOP/LON
 ```
 
 ## Results
@@ -93,23 +95,32 @@ cannot saturate. Open rows, parts not yet built and their reasons are in
 ## How it meets the device limits
 
 The sg13_hv gates are meant to stay within 3.3 V. The LO chain runs between
-VDD and VSSL, a rail that the bias block regulates to VDD - 3.05 V, so a
-chain gate sees the span and the overshoot of its edges. The switch gates are
-AC-coupled from the chain and biased at VG0, so they swing around VG0 while
-the channel sits at VCM, and their coupling ratio of about 0.58 keeps a full
-first edge after an idle spell within the limit. lo_drive starts every run
-from the operating point without LO, with the chain at its threshold, and
-stays within the limit at every corner. When the LO stops, though, the
-AC-coupled inputs of stage 8 exceed it: the DC-coupled stages before them
-turn the front's slow drift into single full edges, and a coupled input that
-has settled at its threshold is carried a whole coupled span past a rail.
-lo_gap, which stops the LO for 20 ns, measures that case, and it is open on
-`signoff/pending` after three attempts (doc/failures.rst).
+VDD and VSSL, a rail that the bias block regulates to about VDD - 3.03 V, so a
+chain gate sees the span and the overshoot of its edges. The rail reference
+sits near its zero-TC point, and the regulator is push-pull: a 2000 um shunt
+sinks the chain's current, and an npn13G2 source from VDD, whose base a fast
+common-gate sense drives, catches VSSL within a few ns when the chain's
+current falls faster than the shunt follows. The span then holds within
+3.10 V through an LO pause and through a step of the chain's current from
+40 to 10 mA (lo_gap, rail_step).
+
+Behind its AC-coupled, self-biased front, every chain stage is DC-coupled or
+coupled at a ratio of 0.35, so an input that settles at its threshold while
+its driver rests at a rail can be carried only 0.35 of the span from there.
+The switch gates are AC-coupled from the chain and biased at VG0, so they
+swing around VG0 while the channel sits at VCM, and their coupling ratio of
+about 0.58 keeps a full first edge after an idle spell within the limit.
+lo_drive starts every run from the operating point without LO, and lo_gap
+stops a +6 dBm LO for 20 ns and starts it again. ``make lo-gap-long`` does the
+same with a 1 us pause outside CI, because the chain runs free at about
+390 MHz when the LO is absent and the solver follows it through the pause.
+That free-running is open on `signoff/pending`.
 
 Every npn13G2 stays below its 1.6 V BVCEO. The TIA pair and the limiter pair
 are cascoded, the TIA followers carry an npn cascode whose base is driven
-rail to rail, and the LO amplifier's 2.5 V swing sits on the drain of an
-sg13_hv cascode. lo_drive measures at most 1.54 V at 3.6 V and 90 C with the
+rail to rail, and the LO amplifier's pair sits under sg13_hv cascodes. The
+pair steers a tail of 8.6 mA and clamps at its base take the input current
+beyond it, so the pair keeps its VCE at every LO power (lo_path, lo_drive). lo_drive measures at most 1.54 V at 3.6 V and 90 C with the
 RF at its maximum input. At the absolute maximum input the output clips, and
 NMOS diodes across the TIA collectors and diode pairs across the followers
 hold every npn13G2 at 1.55 V or less (tia_overload).
@@ -189,11 +200,10 @@ The maximum RF input is two tones of -15 dBm each (peak envelope -9 dBm).
 
 You need ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout
 with its Python module, Magic, Netgen, Python 3 with numpy and pytest, and the
-project's sign-off command `signoff`. On a fresh machine, draw and extract
-the quad and the LO chain, then run the whole mixer at typical and print its
-gain and power with
+project's sign-off command `signoff`. On a fresh machine, you draw and
+extract the quad and the LO chain, then run the whole mixer at typical and
+print its gain and power, with
 
-    make extracted
     make mixer
 
 and run the measurement tests with
@@ -201,7 +211,11 @@ and run the measurement tests with
     make test
 
 `make bench BENCH=tia_twotone CORNER=slow_cold` runs one bench at one corner,
-and `make signoff` runs the whole sign-off. `make iip3-transistor` runs the
+and `make signoff` runs the whole sign-off. These three targets draw and
+extract the layouts first where their sources changed. Every bench prints its
+simulated span (sim_span_ns) and the CPU time of its analyses (cpu_s).
+`make lo-gap-long` runs the LO path through a 1 us LO pause at the three CI
+corners, at ss, 3.0 V, 90 C and at ff, 3.6 V, -40 C, outside CI. `make iip3-transistor` runs the
 whole mixer with two tones at tt at -21, -15 and -9 dBm a tone, each level
 beside a run of each tone alone, and prints the IIP3 and the IM3 slopes. It
 took 19,359 s of CPU time (3855 s on eight shared cores), is not part of CI,
