@@ -18,14 +18,13 @@ temp=90 --samples 0``.
 LO path
 -------
 
-lo_path drives the LO amplifier, the limiter, the chain and the quad with the
-bias block from a 50 ohm source at -3 dBm. The gate edge and the overlap
-margin are taken at 2.68 GHz, the chain current at 1.98 GHz, and the duty is
-the one furthest from half over 0.68, 1.98 and 2.68 GHz. The chain and the
-quad are their extracted netlists, the other blocks schematics. Every run in
-this table is of the chain in this revision (8 um rails, 20 fF on LOP and
-LON), and the command of each is ``signoff sim signoff/ilomix.toml lo_path``
-or ``signoff sim benches/long.toml lo_path`` with the options given.
+lo_path_2g68 drives the LO amplifier, the limiter, the chain and the quad
+with the bias block from a 50 ohm source at -3 dBm and 2.68 GHz. The chain
+and the quad are their extracted netlists (the chain with its DC-coupled back
+and coupled stages 5 and 7), the other blocks schematics, and the LO
+amplifier is the steered pair with the 1.8:1 limiter divider. The command of
+each run is ``signoff sim signoff/ilomix.toml lo_path_2g68 --samples 0`` with
+the options given.
 
 .. list-table::
    :header-rows: 1
@@ -38,62 +37,39 @@ or ``signoff sim benches/long.toml lo_path`` with the options given.
      - Chain current
    * - ss, 3.0 V, 90 C
      - ``--corner slow_cold --at temp=90``
-     - 117.4 ps
-     - 0.35 V
-     - 54.6 %
-     - 30.2 mA
+     - 109.7 ps
+     - 0.41 V
+     - 49.3 %
+     - 35.9 mA
    * - ff, 3.0 V, 90 C
      - ``--corner fast_hot --at vdd=3.0``
-     - 106.6 ps
-     - 0.39 V
-     - 52.4 %
-     - 34.4 mA
+     - 101.6 ps
+     - 0.46 V
+     - 49.7 %
+     -
    * - ff, 3.6 V, -40 C
      - ``--corner fast_hot --at temp=-40``
-     - 79.2 ps
-     - 0.27 V
-     - 52.6 %
-     - 36.9 mA
-   * - sf, 3.3 V, 27 C
-     - ``benches/long.toml``, ``--corner sf``
-     - 100.7 ps
-     - 0.33 V
-     - 53.9 %
-     - 34.7 mA
-   * - fs, 3.3 V, 27 C
-     - ``benches/long.toml``, ``--corner fs``
-     - 109.2 ps
-     - 0.32 V
-     - 52.5 %
-     - 34.6 mA
-   * - tt, bcs passives
-     - ``benches/long.toml``, ``--corner tt_bcs``
-     - 103.4 ps
-     - 0.34 V
-     - 52.8 %
-     - 34.7 mA
-   * - tt, wcs passives
-     - ``benches/long.toml``, ``--corner tt_wcs``
-     - 106.5 ps
-     - 0.31 V
-     - 53.5 %
-     - 34.7 mA
+     - 78.4 ps
+     - 0.41 V
+     - 51.0 %
+     -
 
-The rows lo_gate_edge_2g7_ss_hot and lo_overlap_2g7_ss_hot keep the case at
-ss, 3.0 V, 90 C in CI (bench lo_path_2g68), where the first chain stopped
-toggling. At that crossing the edges at 0.68 and 1.98 GHz are 165 ps and
-151 ps, because the rising edge creeps near the rail; the 140 ps limit is
-stated at 2.68 GHz. Four mismatch samples there with the schematic chain gave
-117 to 119 ps and 54 to 55 % duty.
-
-lo_gap, which stops the LO for 20 ns, gave 3.87 V at ss, 3.0 V, 90 C and
-3.55 V at ff, 3.0 V, 90 C, as it misses at the CI corners (doc/failures.rst).
+The chain current is printed here at 2.68 GHz, and only the first run's is
+given. The skewed processes and the passive corners of ``benches/long.toml``
+(sf, fs, tt_bcs, tt_wcs) were started for lo_path_2g68, lo_amp_loop and
+rail_step, and their figures are not recorded here because the runs had not
+finished when this revision was written. lo_gap ran at tt, at 27, 90 and
+-40 C, with every block of this revision: 3.08, 3.05 and 3.09 V as the
+largest gate voltage and 3.08 V as the largest span.
 
 LO amplifier
 ------------
 
-lo_amp_loop drives the LO amplifier into the limiter at 0.68 and 2.68 GHz
-and -3, 0 and +6 dBm.
+lo_amp_loop drives the steered-pair LO amplifier into the limiter at 0.68
+and 2.68 GHz and -3, 0 and +6 dBm. The input resistance is the small-signal
+one from 0.68 to 2.68 GHz, the S11 the worst of the six transients. The
+command of each run is ``signoff sim signoff/ilomix.toml lo_amp_loop`` with
+the options given.
 
 .. list-table::
    :header-rows: 1
@@ -102,55 +78,74 @@ and -3, 0 and +6 dBm.
      - Command
      - Phase margin
      - Input resistance
-     - Smallest gain-device VCE
+     - Small-signal gain
+     - Smallest pair VCE
      - Largest npn13G2 VCE
+     - Worst S11
    * - ss, 3.0 V, 90 C
      - ``--corner slow_cold --at temp=90``
-     - 67.3 deg
-     - 56.2 to 58.7 ohm
-     - 0.097 V
-     - 1.45 V
+     - 98.9 deg
+     - 57.7 to 72.4 ohm
+     - 1.76 to 1.99
+     - 0.48 V
+     - 1.38 V
+     - -13.7 dB
    * - ff, 3.0 V, 90 C
      - ``--corner fast_hot --at vdd=3.0``
-     - 57.9 deg
-     -
-     - 0.075 V
-     - 1.44 V
+     - 95.8 deg
+     - 48.0 to 53.5 ohm
+     - 1.93 to 2.04
+     - 0.59 V
+     - 1.32 V
+     - -19.3 dB
    * - ff, 3.6 V, -40 C
      - ``--corner fast_hot --at temp=-40``
-     - 47.7 deg
-     - 41.7 to 42.7 ohm
-     - 0.091 V
-     - 1.52 V
-   * - sf, 3.3 V, 27 C
-     - ``signoff sim benches/long.toml lo_amp_loop --corner sf``
-     - 56.8 deg
-     - 48.3 to 49.2 ohm
-     - 0.092 V
-     - 1.48 V
-   * - fs, 3.3 V, 27 C
-     - ``signoff sim benches/long.toml lo_amp_loop --corner fs``
-     - 56.8 deg
-     - 48.3 to 49.2 ohm
-     - 0.093 V
-     - 1.49 V
-   * - tt, bcs passives
-     - ``signoff sim benches/long.toml lo_amp_loop --corner tt_bcs``
-     - 55.0 deg
-     - 44.6 to 45.4 ohm
-     - 0.101 V
-     - 1.50 V
-   * - tt, wcs passives
-     - ``signoff sim benches/long.toml lo_amp_loop --corner tt_wcs``
-     - 58.4 deg
-     - 52.0 to 53.3 ohm
-     - 0.085 V
-     - 1.47 V
+     - 86.3 deg
+     - 42.8 to 44.1 ohm
+     - 2.27 to 2.37
+     - 0.84 V
+     - 1.60 V
+     - -16.5 dB
 
-The gain device saturates at +6 dBm at every crossing, as it does at the CI
-corners. That case is open on ``signoff/pending`` (lo_amp_saturation). Each
-run at sf, fs and the passive corners adds ``--samples 0`` to its command.
-The tt_bcs run has the smallest margin, 55.0 deg, against the 45 deg row.
+No pair device saturates at any crossing. The small-signal input at ss,
+3.0 V, 90 C lies above the plan's 50 ohm within 20 % at the top of the band,
+while the transient S11 there is -13.7 dB (doc/failures.rst). At ff, 3.6 V,
+-40 C the largest npn13G2 VCE of the amplifier and the limiter is 1.596 V
+against 1.6 V, and the limiter base swings 0.46 V peak against the 0.5 V of
+DR-1. The lower unity-gain crossing of the loop, near 100 MHz, has 137.8 to
+150.7 deg of margin at these crossings.
+
+Rail regulator
+--------------
+
+rail_step steps a stand-in chain load from 40 to 10 mA in 1 ns and back, on
+the bias block alone (``signoff sim signoff/ilomix.toml rail_step`` with the
+options given).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Static span
+     - Largest span
+   * - ss, 3.0 V, 90 C
+     - ``--corner slow_cold --at temp=90``
+     - 2.94 V
+     - 2.97 V
+   * - ff, 3.0 V, 90 C
+     - ``--corner fast_hot --at vdd=3.0``
+     - 2.94 V
+     - 2.97 V
+   * - ff, 3.6 V, -40 C
+     - ``--corner fast_hot --at temp=-40``
+     - 3.02 V
+     - 3.06 V
+
+At a 3.0 V supply the regulator is in dropout by design, so the span is the
+supply less the shunt's drop. With the TIA attached, as bias_loop has it,
+the operating point of this bench failed at ss, 3.0 V, 90 C, so the bench
+takes the bias block alone.
 
 TIA and bias block
 ------------------

@@ -32,6 +32,42 @@ clean clone of revision 5e3c184 (1486 s of wall time). A clean-clone run of
 551e23f, after the model bench's code was tidied, gave the same values.csv
 (1523 s); the revisions after it change documents only.
 
+This revision changed the LO amplifier, the limiter's divider, the LO chain
+and the rail regulator, so the table below, from the run of 5e3c184, no
+longer holds for the rows that these blocks set. A clean-clone `.ci/run` of
+a3c0a5c, which holds these circuit changes, had not finished when this
+revision was written, on a machine shared with other runs; the figures that
+it had printed by then are in the table below. Its
+supply power at tt, 307.4 mW, misses the specification's 300 mW and is open
+on `signoff/pending`.
+
+| Figure | Bench | tt | slow_cold | fast_hot | Specification |
+|---|---|---|---|---|---|
+| Conversion gain, 0.7 GHz | mixer_0g7 | 4.71 dB | 6.22 dB | 3.10 dB | at least 0 dB |
+| Conversion gain, 2.0 GHz | mixer_2g0 | 5.09 dB | 6.40 dB | 3.61 dB | at least 0 dB |
+| Conversion gain, 2.7 GHz | mixer_2g7 | 4.76 dB | 6.12 dB | 3.17 dB | at least 0 dB |
+| Supply power, LO at 1.98 GHz | mixer_2g0 | 307 mW (unmet) | 230 mW | 377 mW | at most 300 mW at tt |
+| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.6 dB | -12.2 dB | -14.2 dB | at most -10 dB |
+| LO amplifier loop phase margin | lo_amp_loop | 91.0 deg | 91.9 deg | 89.5 deg | at least 45 deg |
+| LO amplifier phase margin at its lower crossing | lo_amp_loop | 143.9 deg | 144.0 deg | 143.4 deg | at least 45 deg (project) |
+| Smallest LO amplifier pair VCE, LO -3 to +6 dBm | lo_drive | 0.68 V | | 0.65 V | at least 0.3 V (project) |
+| Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.07 V | | 3.03 V | at most 3.3 V |
+| Largest npn13G2 VCE | lo_drive | 1.45 V | | 1.54 V | at most 1.6 V |
+| Gain change, LO -3 to +6 dBm | lo_drive | 0.03 dB | | 0.01 dB | at most 0.5 dB |
+| Mixer IIP3 at 2.0 GHz, model | model | | +21.7 dBm | +30.4 dBm | at least +15 dBm |
+| Model minus transistor conversion gain | model | | 0.30 dB | 0.39 dB | at most 0.5 dB |
+
+A blank cell is a run that had not ended. In the same run, eight mismatch
+samples of lo_path_2g68 at tt gave 96.7 to 99.2 ps of gate edge, 0.37 to
+0.47 V of overlap margin and 49.9 to 50.9 % duty, and at ss, 3.0 V, 90 C the
+nominal run and the first two samples gave 109.6 to 109.8 ps, 0.41 to 0.45 V
+and 49.0 to 49.3 %. lo_gap, lo_path and rail_step had not ended. Single-bench
+runs of this revision gave 3.08 V as the largest gate voltage and 3.08 V as
+the largest span in lo_gap at tt (also at 90 and -40 C), and at most 3.08 V
+of span in rail_step at every CI corner (doc/crossings.rst).
+
+The rest of this section is from the run of 5e3c184.
+
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
 | Conversion gain, 0.7 GHz | mixer_0g7 | 4.38 dB | 5.80 dB | 2.80 dB | at least 0 dB |
