@@ -54,17 +54,26 @@ on `signoff/pending`.
 | Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.07 V | | 3.03 V | at most 3.3 V |
 | Largest npn13G2 VCE | lo_drive | 1.45 V | | 1.54 V | at most 1.6 V |
 | Gain change, LO -3 to +6 dBm | lo_drive | 0.03 dB | | 0.01 dB | at most 0.5 dB |
+| Largest sg13_hv gate voltage, LO stopped for 20 ns | lo_gap | 3.08 V | 3.00 V | 3.04 V | at most 3.3 V (project) |
+| Largest span, LO stopped for 20 ns | lo_gap | 3.08 V | 2.98 V | 3.07 V | at most 3.10 V (project) |
+| Largest span, chain load stepped 40 to 10 mA | rail_step | 3.08 V | 2.99 V | 3.08 V | at most 3.10 V (project) |
+| Worst LO-port S11, 0.68 and 2.68 GHz, -3 to +6 dBm | lo_path | -20.2 dB | -17.4 dB | -18.0 dB | at most -10 dB (project) |
+| Smallest LO amplifier pair VCE, LO path | lo_path | 0.59 V | 0.63 V | 0.56 V | at least 0.3 V (project) |
+| Gate edge at 2.68 GHz, LO path | lo_path | 98 ps | 100 ps | 102 ps | at most 140 ps (project) |
+| Overlap margin at 2.68 GHz, LO path | lo_path | 0.42 V | 0.35 V | 0.48 V | at least 0 V (project) |
+| Duty at 2.68 GHz, LO path | lo_path | 50.3 % | 50.5 % | 49.8 % | 46 to 54 % (project) |
+| Chain current at 1.98 GHz, LO path | lo_path | 37.2 mA | 33.7 mA | 38.9 mA | 42 mA (plan) |
 | Mixer IIP3 at 2.0 GHz, model | model | | +21.7 dBm | +30.4 dBm | at least +15 dBm |
 | Model minus transistor conversion gain | model | | 0.30 dB | 0.39 dB | at most 0.5 dB |
 
 A blank cell is a run that had not ended. In the same run, eight mismatch
 samples of lo_path_2g68 at tt gave 96.7 to 99.2 ps of gate edge, 0.37 to
-0.47 V of overlap margin and 49.9 to 50.9 % duty, and at ss, 3.0 V, 90 C the
-nominal run and the first two samples gave 109.6 to 109.8 ps, 0.41 to 0.45 V
-and 49.0 to 49.3 %. lo_gap, lo_path and rail_step had not ended. Single-bench
-runs of this revision gave 3.08 V as the largest gate voltage and 3.08 V as
-the largest span in lo_gap at tt (also at 90 and -40 C), and at most 3.08 V
-of span in rail_step at every CI corner (doc/crossings.rst).
+0.47 V of overlap margin and 49.9 to 50.9 % duty, and the eight at ss, 3.0 V,
+90 C gave 109.4 to 110.8 ps, 0.37 to 0.45 V and 48.7 to 50.3 %. lo_gap gave
+3.08 V of gate voltage and 3.07 V of span at ff, 3.6 V, -40 C, and 2.96 V
+and 2.97 V at ss, 3.0 V, 90 C. The rail_step figures of that run come from
+the bench with the TIA attached; the committed bench takes the bias block
+alone and gave the same figures at tt, slow_cold and fast_hot.
 
 The rest of this section is from the run of 5e3c184.
 
