@@ -35,11 +35,14 @@ clean clone of revision 5e3c184 (1486 s of wall time). A clean-clone run of
 This revision changed the LO amplifier, the limiter's divider, the LO chain
 and the rail regulator, so the table below, from the run of 5e3c184, no
 longer holds for the rows that these blocks set. A clean-clone `.ci/run` of
-a3c0a5c, which holds these circuit changes, had not finished when this
-revision was written, on a machine shared with other runs; the figures that
-it had printed by then are in the table below. Its
-supply power at tt, 307.4 mW, misses the specification's 300 mW and is open
-on `signoff/pending`.
+a3c0a5c, which holds these circuit changes, took 3051 s on a machine shared
+with other runs and ended SIGNOFF FAIL for ilomix, SIGNOFF PASS for quad and
+lo_chain. Its supply power at tt, 307.4 mW, misses the specification's
+300 mW, and its current per NX at tt, 2.30 mA, misses the plan's 2.2 mA.
+Two mismatch samples and the ff, 3.6 V, -40 C run of tia_twotone and the
+model bench's TIA run at tt found no operating point, so the rows on them
+had no value. Each of these is now open on `signoff/pending` with its cause
+so far. The figures of that run are in the table below.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
@@ -66,7 +69,7 @@ on `signoff/pending`.
 | Mixer IIP3 at 2.0 GHz, model | model | | +21.7 dBm | +30.4 dBm | at least +15 dBm |
 | Model minus transistor conversion gain | model | | 0.30 dB | 0.39 dB | at most 0.5 dB |
 
-A blank cell is a run that had not ended. In the same run, eight mismatch
+A blank cell is a figure that this table does not take from the run. In the same run, eight mismatch
 samples of lo_path_2g68 at tt gave 96.7 to 99.2 ps of gate edge, 0.37 to
 0.47 V of overlap margin and 49.9 to 50.9 % duty, and the eight at ss, 3.0 V,
 90 C gave 109.4 to 110.8 ps, 0.37 to 0.45 V and 48.7 to 50.3 %. lo_gap gave
