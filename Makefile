@@ -50,7 +50,7 @@ lo-gap-long: extracted
 clean:
 	rm -rf build
 
-# Regenerate the stress probes of lo_drive, tia_overload and lo_gap
+# Regenerate the stress probes of lo_drive, tia_overload, lo_gap and startup
 probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
 		--out $(PROBES_DIR)/stress.spi cells/ilomix.spice cells/balun_rf.spice \
@@ -60,6 +60,9 @@ probes:
 	$(PYTHON) benches/probes.py --top lo_path --instance xpath --nets lo lop lon vcm vg0 vdd vddchain 0 \
 		--out $(PROBES_DIR)/lo_stress.spi benches/lo_path.spi cells/balun_rf.spice cells/lo_amp.spice \
 		cells/limiter.spice cells/lo_chain.spice cells/quad.spice cells/bias.spice
+	$(PYTHON) benches/probes.py --top startup_path --instance xpath \
+		--nets vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink ifp ifn \
+		--out $(PROBES_DIR)/startup_stress.spi benches/startup_path.spi cells/quad.spice cells/tia.spice cells/bias.spice
 
 # Draw the quad and the LO chain
 layout: $(BLOCKS:%=build/gds/%.gds)

@@ -3,15 +3,16 @@ Bias start-up from a fast and a slow supply ramp
 * from all nodes at zero, so the reference must leave its zero-current state
 * by itself. The bias currents are recorded as the voltages that set them: the
 * PTAT resistor, the tail and sink mirrors, the bleeder gate drive, VCM and
-* the chain span.
+* the chain span. Every device of the bias block, the TIA and the quad is
+* held to its voltage limits through both ramps, the settling after them
+* included.
 
+.include "$ROOT/benches/startup_path.spi"
 .param ramp = 1u
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
-Xbias vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink vbleed vssl vcasc vfcasc bias
-Xtia sump sumn ifp ifn ifp ifn vdd 0 vtail vcasc vbleed vfcasc vsink tia
-Xquad vcm vcm sump sumn 0 0 vg0 vg0 0 quad
+Xpath vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink ifp ifn startup_path
 Rload ifp ifn 400
 Rchain vdd vssl 87
 
@@ -20,9 +21,12 @@ set wr_singlescale
 set wr_vecnames
 
 * Run the fast ramp, 14 us after it
+save vdd xpath.xbias.ea vtail vsink vbleed vcm vssl vcasc vfcasc
+.include "$ROOT/benches/startup_stress.save.spi"
 tran 5n 15u 0 5n uic
 .include "$ROOT/benches/span.spi"
-let ib_ref = v(xbias.ea)
+.include "$ROOT/benches/startup_stress.spi"
+let ib_ref = v(xpath.xbias.ea)
 let ib_tail = v(vtail)
 let ib_sink = v(vsink)
 let ib_bleed = v(vdd) - v(vbleed)
@@ -31,13 +35,17 @@ let ib_rail = v(vdd) - v(vssl)
 let ib_casc = v(vcasc)
 let ib_fcasc = v(vfcasc)
 wrdata startup_fast.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
+echo "startup, 1 us ramp: largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
 
 * Run the slow ramp, 30 us after it
 alterparam ramp = 100u
 .include "$ROOT/benches/reset.spi"
+save vdd xpath.xbias.ea vtail vsink vbleed vcm vssl vcasc vfcasc
+.include "$ROOT/benches/startup_stress.save.spi"
 tran 50n 130u 0 50n uic
 .include "$ROOT/benches/span.spi"
-let ib_ref = v(xbias.ea)
+.include "$ROOT/benches/startup_stress.spi"
+let ib_ref = v(xpath.xbias.ea)
 let ib_tail = v(vtail)
 let ib_sink = v(vsink)
 let ib_bleed = v(vdd) - v(vbleed)
@@ -46,6 +54,9 @@ let ib_rail = v(vdd) - v(vssl)
 let ib_casc = v(vcasc)
 let ib_fcasc = v(vfcasc)
 wrdata startup_slow.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
+
+* Print the extremes of both ramps
+.include "$ROOT/benches/stress_print.spi"
 .include "$ROOT/benches/cost.spi"
 .endc
 .end

@@ -78,11 +78,11 @@ def test_long_lists_split_into_short_lines():
 
 
 def test_committed_probes_match_the_cells(tmp_path):
-    print("probes: regenerating the lo_drive stress probes from cells/")
+    print("probes: regenerating the stress probes from cells/")
     subprocess.run(["make", "-s", "probes", f"PYTHON={sys.executable}", f"PROBES_DIR={tmp_path}"],
                    cwd=ROOT, check=True)
     for name in ("stress.spi", "stress.save.spi", "tia_stress.spi", "tia_stress.save.spi", "lo_stress.spi",
-                 "lo_stress.save.spi"):
+                 "lo_stress.save.spi", "startup_stress.spi", "startup_stress.save.spi"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), \
             f"benches/{name} is out of date: run make probes"
 
