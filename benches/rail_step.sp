@@ -8,6 +8,8 @@ VSSL rail through a step of the chain's current
 * rail does not feed it, and with it attached the operating point failed at
 * ss, 3.0 V, 90 C.
 
+.include "$ROOT/benches/bias_block_nodeset.spi"
+
 * Shunt every node with 1 Tohm, for the operating point at ff, 3.05 V, 90 C
 .options rshunt=1e12
 

@@ -109,7 +109,10 @@ XMRT RE VTAIL VSS VSS sg13_hv_nmos w=100u l=1u ng=5 ; a fortieth of the tail, on
 XRR VDD RC VSS rppd w=1u l=164u ; twenty collector loads
 XMRB RC VBLEED VDD VDD sg13_hv_pmos w=120u l=1u ng=4 ; four bleeder fingers
 XQRF RF RC RO VSS npn13G2 Nx=1 selft=1e-6
-XQRG VDD VFCASC RF VSS npn13G2 Nx=1 selft=1e-6
+XQRG VDD RG RF VSS npn13G2 Nx=1 selft=1e-6
+XRRG VFCASC RG VSS rppd w=1u l=190u ; 50 kohm lets the diodes take the cascode base down
+XQRD1 RG RG RD VSS npn13G2 Nx=1 selft=1e-6 ; hold the cascode base within two VBE of the replica collector
+XQRD2 RD RD RC VSS npn13G2 Nx=1 selft=1e-6
 XMRS RO VSINK VSS VSS sg13_hv_nmos w=37u l=1u ; a twentieth of a follower sink
 
 * bleeder servo
@@ -118,6 +121,7 @@ XMSB SERVO CMX ST VSS sg13_hv_nmos w=10u l=1u ; the unbuffered reference, so cur
 XMSC SA SA VDD VDD sg13_hv_pmos w=10u l=1u
 XMSD SERVO SA VDD VDD sg13_hv_pmos w=10u l=1u
 XMST ST VSINK VSS VSS sg13_hv_nmos w=4u l=1u ; 40 uA
+XMSE SERVO CMX RO VSS sg13_hv_nmos w=40u l=1u ; pulls the bleeders on while the replica sits a VT below its target
 Xdec_bleed VBLEED VDD cap_cmim w=80u l=80u ; tied to VDD so the bleeders start off
 
 * quad gate bias
@@ -156,8 +160,10 @@ Xdec_ssl3 VSSL VDD cap_cmim w=300u l=300u
 * 0.3 mA whatever the offsets of the sense and its mirrors.
 XMQS SENSE SENSEGATE VSSL VSS sg13_hv_nmos w=50u l=0.5u ; near weak inversion, for the most current per mV of sag
 XMQP SENSE SENSE VDD VDD sg13_hv_pmos w=5u l=0.5u
-XMQM PUSHBASE SENSE VDD VDD sg13_hv_pmos w=20u l=0.5u ; four times the sense current into the base node
+XMQM PUSHMIRROR SENSE VDD VDD sg13_hv_pmos w=20u l=0.5u ; four times the sense current into the base node
+XMQO PUSHBASE VSSL PUSHMIRROR VDD sg13_hv_pmos w=40u l=0.5u ; cascode on the rail keeps the mirror's drain up while the sense is off
 XMQN PUSHBASE VSINK VSS VSS sg13_hv_nmos w=24u l=1u ; 240 uA taken off, so only the excess reaches the base
+XQQK PUSHBASE VSSL VSSL VSS npn13G2 Nx=4 selft=1e-6 ; base-collector diode holds the source's reverse VBE while the rail starts at VDD
 XRQB PUSHBASE PUSHREF VSS rppd w=1u l=4u ; 1.1 kohm damps the base node, which the npn's current gain alone left ringing
 XQQR PUSHREF PUSHREF VSSL VSS npn13G2 Nx=1 selft=1e-6 ; a few uA
 XQQP1 PUSHCOL PUSHBASE SHUNT VSS npn13G2 Nx=10 selft=1e-6 ; 30 NX carry the 30 mA step at 1 mA per NX

@@ -396,6 +396,26 @@ keep-alive resistor with two diode-connected npn13G2 across each follower
 holds its VCE. tia_overload checks this on the TIA path (the held quad, the
 TIA and the bias block), not on the whole mixer.
 
+**Power-up.** The tails come on with the supply, faster than the bleeder
+servo can slew its gate line, so for a moment the TIA and its replica lose
+their collectors. An NMOS from the servo output to the replica's output,
+gated by the servo's reference, then pulls the bleeders on with up to
+0.37 mA, and it is off once the replica is within a VT of its target. Two
+diode-connected npn13G2 hold the replica's follower cascode base within two
+VBE of the replica collector, so the collapsed replica cannot leave its
+follower holding the supply. In the rail catch the sense is off until its
+slow trim lifts it, so the mirror drives the source's base through a PMOS
+cascode whose gate is on VSSL, and an npn13G2 base-collector diode from
+VSSL keeps that base within about 0.85 V below the rail, which starts at
+VDD. The startup bench ramps the supply from 0 V to VDD in 1 us and in
+100 us, with the bias block, the TIA and the quad, and takes every device
+of them through both ramps and the settling after each. Its rows hold every
+gate within 3.3 V at every corner and at ff, 3.6 V, -40 C
+(``startup_gate_stress``), every npn13G2 within 1.0 V of reverse VBE at
+every corner (``startup_reverse_vbe``) and within 1.6 V of VCE at 3.6 V and
+90 C (``startup_npn_vce``). The LO amplifier, the limiter and the LO
+chain are not in these rows.
+
 The table gives the largest voltages of the run at 3.6 V and 90 C
 (fast_hot) and over every corner.
 

@@ -403,3 +403,9 @@ which is built yet, so their rows say so.
      - Not built yet. The plan reruns one level at a ten times tighter
        tolerance and prints the IM3 slope.
      - None yet; listed as ``model_per_switch`` on ``signoff/pending``.
+   * - DR-24
+     - A 1 us supply ramp at fast_hot gives replica follower XQRF 2.36 V
+       of VCE and catch mirror XMQM 3.53 V gate to drain.
+     - Fails device limits
+     - Bleeder boost, replica cascode clamp, mirror cascode on VSSL.
+     - Rows startup_npn_vce and startup_gate_stress.

@@ -765,3 +765,52 @@ front that idles away from its threshold. The case is open on
 ``signoff/pending``, and the 1 us pause runs outside CI (``make
 lo-gap-long``).
 
+
+Device voltages at power-up
+---------------------------
+
+Seen once the startup bench took the stress probes of the bias block, the
+TIA and the quad through its supply ramps. At fast_hot and the 1 us ramp the
+replica follower XQRF reached 2.36 V of VCE (0.68 to 1.35 us), the catch
+mirror XMQM 3.53 V from gate to drain (1.1 to 3.5 us), the servo input XMSA
+3.32 V and the TIA follower cascodes 1.88 V of VCE. At slow_cold the catch
+source's base fell 1.13 V below its emitter, past the 1.0 V of BVEBO.
+
+Cause: the tails turn on with the supply, while the bleeder servo slews its
+gate line of about 30 pF with 40 uA, so for about half a microsecond the TIA
+and its replica have no bleed current and their collectors collapse. The
+replica's output RO then rests at VSS under its sink while the cascode base
+VFCASC is up, and the TIA outputs drag VCM and with it VFCASC down through
+Rf and the quad. In the catch the sense stays off until the 1.8 Mohm trim
+lifts its gate, 2 to 4 us after power-up, so the mirror's gate sits near VDD
+while XMQN holds the base node at VSS, and the rail, which starts at VDD,
+puts the source's emitter above that base.
+
+Fix: an NMOS from the servo output to RO, gated by the servo's reference
+CMX, pulls the bleeder line down with up to the replica sink's 0.37 mA while
+RO sits a VT below its target, and is off once the servo is in range. The
+replica cascode takes VFCASC through 50 kohm, and two diode-connected
+npn13G2 hold its base within two VBE of the replica collector. The catch
+mirror drives the base node through a PMOS cascode with its gate on VSSL,
+and an npn13G2 base-collector diode from VSSL keeps the base within about
+0.85 V below the rail. In ``signoff sim`` runs of the startup bench the
+largest VCE at fast_hot is then 1.54 V, the largest gate voltage 3.02 V
+(fast_hot) and the largest reverse VBE 0.85 V (slow_cold), and the settling
+at fast_hot takes 0.23 us in place of 0.43 us.
+
+The new devices left the operating points of rail_step at slow_cold and of
+bias_loop at ss, 3.1 V, -40 C without a solution, while any one of
+them removed let Newton converge. The node sets had never held the catch's
+nodes. They now do, in a file of the bias block's own that bias_loop and
+rail_step share, and in the TIA and whole-mixer node sets, and every one of
+these runs converges. With the same node sets, the two mismatch samples of
+tia_twotone at tt, its run at ff, 3.6 V, -40 C and the model bench's TIA run
+at tt, which had found no operating point since the catch came in, converge
+too.
+
+Still open: at the other corners the 1 us ramp gives up to 1.81 V of VCE at
+slow_cold (the replica's pair cascode XQRC before the reference starts, its
+follower cascode XQRG and the TIA follower cascodes while the tails come on
+at about 2.6 V), 1.61 V at tt and 1.62 V at ff, 3.6 V, -40 C. The row
+startup_npn_vce is stated at 3.6 V and 90 C, where the BVCEO of 1.6 V is
+given, so these cases stand on ``signoff/pending``.

@@ -20,6 +20,10 @@ STRESS_ROWS = (
     ("tia_overload_gate_stress", "Largest sg13_hv gate voltage of the quad, TIA and bias block at the"
                                  " absolute maximum input"),
     ("lo_gap_gate_stress", "Largest sg13_hv gate voltage of the LO path, LO stopped for 20 ns"),
+    ("startup_npn_vce", "Largest npn13G2 VCE of the bias block, TIA and quad through a 1 us and a 100 us"
+                        " supply ramp"),
+    ("startup_gate_stress", "Largest sg13_hv gate voltage of the bias block, TIA and quad through a 1 us and a"
+                            " 100 us supply ramp"),
 )
 
 
