@@ -86,6 +86,10 @@ Operating conditions
      - 3.0 to 3.6 V
      - The chain's rail regulator is in dropout at 3.0 V, where the chain
        runs on the whole supply.
+   * - Supply ramp
+     - 0 V to VDD in 1 us or slower
+     - The rows on start-up and on device voltages at power-up cover 1 us
+       and 100 us ramps of the bias block, the TIA and the quad.
    * - Temperature
      - -40 to 90 C
      -
@@ -287,8 +291,9 @@ those products are taken as distortion and not as the floor. The cause of
 the difference was not found. Candidates that the model leaves out are the
 RF voltage moving each switch's turn-on instant and the up-converted
 currents that reach the TIA input. The transistor IIP3 at the maximum
-input, +23.3 dBm at tt, still meets the +15 dBm of iip3_2g0, but no
-transistor figure exists at slow_cold, where the model gives +22.5 dBm.
+input, +23.3 dBm at tt, still meets the +15 dBm of iip3_2g0. The model is
+not held to the transistors at slow_cold or fast_hot, so its intercept
+there may read high by an amount that has not been measured.
 
 The planted circuit fault of the model
 (``tests/faults/tia_feedback_resistors_swapped.patch``) draws the TIA
