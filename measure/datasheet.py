@@ -82,17 +82,19 @@ def split_where(where):
     """Corner and the crossing or sample of a values.csv place, as words."""
     parts = where.split()
     corner, rest = parts[0], parts[1:]
-    if not rest:
-        return corner, ""
-    if len(rest) == 2 and rest[0] == "sample" and rest[1].isdigit():
-        return corner, f"sample {rest[1]}"
+    sample = ""
+    if len(rest) >= 2 and rest[-2] == "sample" and rest[-1].isdigit():
+        sample, rest = f"sample {rest[-1]}", rest[:-2]
     words = []
     for part in rest:
         key, _, number = part.partition("=")
         if not number:
             raise MeasureError(f"place {where!r} is not a corner with a crossing or sample")
         words.append({"temp": f"{number} C", "vdd": f"{number} V"}.get(key, part))
-    return corner, ", ".join(words)
+    crossing = ", ".join(words)
+    if sample and crossing:
+        return corner, f"{sample} at {crossing}"
+    return corner, sample or crossing
 
 
 def place_words(where):
@@ -145,15 +147,17 @@ def status(row, values, corners):
 def corner_cell(entries):
     """One corner's cell: plain values, crossings by name, samples as a range."""
     parts = []
-    samples = [value for label, value in entries if label.startswith("sample ")]
+    samples = {}
     for label, value in entries:
-        if not label:
-            parts.append(significant(value))
-        elif not label.startswith("sample "):
+        if label.startswith("sample "):
+            samples.setdefault(label.partition(" at ")[2], []).append(value)
+        elif label:
             parts.append(f"{significant(value)} at {label}")
-    if samples:
-        parts.append(f"{significant(min(samples))} to {significant(max(samples))}"
-                     f" over {len(samples)} samples")
+        else:
+            parts.append(significant(value))
+    for crossing, values in samples.items():
+        where = f" at {crossing}" if crossing else ""
+        parts.append(f"{significant(min(values))} to {significant(max(values))} over {len(values)} samples{where}")
     return ", ".join(parts)
 
 
@@ -260,10 +264,18 @@ def post_arguments(run, bench, corner, module):
         words = shlex.split(handle.read())
     if "-c" not in words or words.index("-c") + 1 >= len(words):
         raise MeasureError(f"{path}: no shell command follows -c")
-    command = shlex.split(words[words.index("-c") + 1])
-    if command[1:3] != ["-m", f"measure.{module}"]:
-        raise MeasureError(f"{path}: runs {' '.join(command[:3])}, not measure.{module}")
-    return command[3:]
+    # Take the one command of a chain that runs the module
+    commands = [[]]
+    for word in shlex.split(words[words.index("-c") + 1]):
+        if word == "&&":
+            commands.append([])
+        else:
+            commands[-1].append(word)
+    mine = [command for command in commands if command[1:3] == ["-m", f"measure.{module}"]]
+    if len(mine) != 1:
+        ran = "; ".join(" ".join(command[:3]) for command in commands)
+        raise MeasureError(f"{path}: runs {ran}, not measure.{module} once")
+    return mine[0][3:]
 
 
 def lo_power_dbm(name):

@@ -84,10 +84,14 @@ def test_places_in_words():
     assert datasheet.split_where("slow_cold temp=90") == ("slow_cold", "90 C")
     assert datasheet.split_where("slow_cold vdd=3.05") == ("slow_cold", "3.05 V")
     assert datasheet.split_where("tt sample 7") == ("tt", "sample 7")
+    assert datasheet.split_where("slow_cold temp=90 sample 3") == ("slow_cold", "sample 3 at 90 C")
     with pytest.raises(MeasureError, match="not a corner"):
         datasheet.split_where("tt hot")
+    with pytest.raises(MeasureError, match="not a corner"):
+        datasheet.split_where("slow_cold temp=90 sample x")
     assert datasheet.place_words("fast_hot temp=-40") == "fast_hot at -40 C"
     assert datasheet.place_words("tt sample 7") == "tt sample 7"
+    assert datasheet.place_words("slow_cold temp=90 sample 3") == "slow_cold sample 3 at 90 C"
     assert datasheet.place_words("slow_cold") == "slow_cold"
 
 
@@ -170,6 +174,22 @@ def test_post_arguments_from_the_command_file(tmp_path):
         datasheet.post_arguments(str(tmp_path), "mixer_2g0", "tt", "post_lo_drive")
     with pytest.raises(MeasureError, match="file is missing"):
         datasheet.post_arguments(str(tmp_path), "mixer_2g0", "slow_cold", "post_mixer")
+
+
+def test_post_arguments_from_a_chained_command(tmp_path):
+    """The module's own arguments come out of a chain, whichever place it holds in it."""
+    folder = tmp_path / "spec" / "mixer_2g0" / "tt"
+    folder.mkdir(parents=True)
+    for chain in ("python3 -m measure.post_mixer --rf 2.00e9 --lo 1.98e9 && python3 -m measure.cost",
+                  "python3 -m measure.cost && python3 -m measure.post_mixer --rf 2.00e9 --lo 1.98e9"):
+        (folder / "post.log.cmd").write_text(f"cd /project && bash -e -o pipefail -c '{chain}'\n")
+        assert datasheet.post_arguments(str(tmp_path), "mixer_2g0", "tt", "post_mixer") == [
+            "--rf", "2.00e9", "--lo", "1.98e9"]
+    (folder / "post.log.cmd").write_text(
+        "cd /project && bash -e -o pipefail -c 'python3 -m measure.post_mixer --rf 2e9 && "
+        "python3 -m measure.post_mixer --rf 3e9'\n")
+    with pytest.raises(MeasureError, match="not measure.post_mixer once"):
+        datasheet.post_arguments(str(tmp_path), "mixer_2g0", "tt", "post_mixer")
 
 
 def test_lo_power_from_record_name():
@@ -282,3 +302,12 @@ def test_plot_script_fails_on_a_missing_record(tmp_path):
     assert result.returncode != 0
     assert "mixer_0g7/tt/post.log.cmd: file is missing" in result.stderr
     assert list(out.iterdir()) == []
+
+
+def test_samples_at_a_crossing_keep_their_own_range():
+    """Samples at a corner and at its crossing give two ranges, whatever their order."""
+    entries = [("sample 1", 2.0), ("sample 1 at 90 C", 5.0), ("sample 2", 1.0), ("sample 2 at 90 C", 4.0)]
+    for ordered in (entries, entries[::-1]):
+        cell = datasheet.corner_cell(ordered)
+        assert "1.00 to 2.00 over 2 samples" in cell
+        assert "4.00 to 5.00 over 2 samples at 90 C" in cell
