@@ -252,3 +252,60 @@ ran each corner at -40 C (both benches) and 90 C (tia_overload).
 
 Every figure meets its row. The largest gate voltage in tia_overload lies
 between 2.37 and 2.38 V at each of these corners.
+
+Start-up and the rail catch at power-up
+---------------------------------------
+
+After the bias block gained its bleeder boost, its replica cascode clamp
+and the catch's mirror cascode and base diode, startup and rail_step ran at
+the crossings below with ``signoff sim signoff/ilomix.toml startup rail_step
+--samples 0`` and the options given. The startup figures are the largest of
+the 1 us and the 100 us supply ramp, and the settling is that of the slower
+ramp. The ff, 3.6 V, -40 C line is from the clean-clone CI run of 7e89d98,
+where the rows startup_gate_stress_fast_cold and rail_step_span_fast_cold
+hold it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Command
+     - Largest VCE
+     - Largest reverse VBE
+     - Largest gate voltage
+     - Settling
+     - Largest span in rail_step
+   * - ss, 3.0 V, 90 C
+     - ``--corner slow_cold --at temp=90``
+     - 1.604 V
+     - 0.77 V
+     - 2.43 V
+     - 4.95 us
+     - 2.97 V
+   * - ff, 3.0 V, 90 C
+     - ``--corner fast_hot --at vdd=3.0``
+     - 1.43 V
+     - 0.68 V
+     - 2.45 V
+     - 4.94 us
+     - 2.97 V
+   * - ff, 3.0 V, -40 C
+     - the same command, for the row at -40 C
+     - 1.59 V
+     - 0.82 V
+     - 2.52 V
+     - 4.97 us
+     - 2.99 V
+   * - ff, 3.6 V, -40 C
+     - CI
+     - 1.62 V
+     - 0.82 V
+     - 2.88 V
+     - 0.18 us
+     - 3.08 V
+
+The largest VCE at ss, 3.0 V, 90 C and at ff, 3.6 V, -40 C is above
+1.6 V, on the replica's pair cascode before the reference starts. The row startup_npn_vce holds 1.6 V at
+3.6 V and 90 C only, so this case is on ``signoff/pending``. The skewed
+processes and the passive corners of ``benches/long.toml`` were not run for
+these benches.

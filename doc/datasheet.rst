@@ -292,8 +292,8 @@ the difference was not found. Candidates that the model leaves out are the
 RF voltage moving each switch's turn-on instant and the up-converted
 currents that reach the TIA input. The transistor IIP3 at the maximum
 input, +23.3 dBm at tt, still meets the +15 dBm of iip3_2g0. The model is
-not held to the transistors at slow_cold or fast_hot, so its intercept
-there may read high by an amount that has not been measured.
+not held to the transistors at slow_cold or fast_hot, so how far its
+intercept there lies from theirs has not been measured.
 
 The planted circuit fault of the model
 (``tests/faults/tia_feedback_resistors_swapped.patch``) draws the TIA
@@ -468,6 +468,13 @@ These items of the project's pending list (``signoff/pending``, which
   limiter, the TIA and the bias block as schematics.
 - The EN shutdown mode and the model's per-switch commutation of the plan
   are not built yet.
+- The supply power at tt (307 mW against 300 mW) and the largest current
+  per NX at tt (2.30 mA against the plan's 2.2 mA) are not met.
+- Through a 1 us supply ramp the bias block and the TIA reach up to 1.81 V
+  of VCE at slow_cold, 1.61 V at tt, 1.604 V at ss, 3.0 V, 90 C and
+  1.62 V at ff, 3.6 V, -40 C, where
+  no row holds them (Design failures, "Device voltages at power-up"), and
+  no row holds the LO path through a supply ramp.
 
 Regenerating the tables and plots
 ---------------------------------

@@ -811,6 +811,7 @@ too.
 Still open: at the other corners the 1 us ramp gives up to 1.81 V of VCE at
 slow_cold (the replica's pair cascode XQRC before the reference starts, its
 follower cascode XQRG and the TIA follower cascodes while the tails come on
-at about 2.6 V), 1.61 V at tt and 1.62 V at ff, 3.6 V, -40 C. The row
+at about 2.6 V), 1.61 V at tt, 1.604 V at ss, 3.0 V, 90 C and 1.62 V at ff,
+3.6 V, -40 C. The row
 startup_npn_vce is stated at 3.6 V and 90 C, where the BVCEO of 1.6 V is
 given, so these cases stand on ``signoff/pending``.

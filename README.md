@@ -26,109 +26,74 @@ The whole-mixer figures come from the extracted core: the quad and the LO
 chain are simulated from their layouts, extracted with capacitance only,
 while the LO amplifier, the limiter, the TIA and the bias block are
 schematics. The LO path figures take the extracted chain and quad too, and
-the other block figures come from the schematic. Every figure in this table
-comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run` in a
-clean clone of revision 5e3c184 (1486 s of wall time). A clean-clone run of
-551e23f, after the model bench's code was tidied, gave the same values.csv
-(1523 s); the revisions after it change documents only.
-
-This revision changed the LO amplifier, the limiter's divider, the LO chain
-and the rail regulator, so the table below, from the run of 5e3c184, no
-longer holds for the rows that these blocks set. A clean-clone `.ci/run` of
-a3c0a5c, which holds these circuit changes, took 3051 s on a machine shared
-with other runs and ended SIGNOFF FAIL for ilomix, SIGNOFF PASS for quad and
-lo_chain. Its supply power at tt, 307.4 mW, misses the specification's
-300 mW, and its current per NX at tt, 2.30 mA, misses the plan's 2.2 mA.
-Two mismatch samples and the ff, 3.6 V, -40 C run of tia_twotone and the
-model bench's TIA run at tt found no operating point, so the rows on them
-had no value. Each of these is now open on `signoff/pending` with its cause
-so far. The figures of that run are in the table below.
+the other block figures come from the schematic. Every figure in this
+section comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run`
+in a clean clone of revision 7e89d98 with an empty HOME (771 s of wall time
+for the whole of `.ci/run`). It ended SIGNOFF OPEN for ilomix, because the
+supply power at tt and the current per NX at tt miss and both are on
+`signoff/pending`, and SIGNOFF PASS for quad and lo_chain. The datasheet's
+results table, `doc/results.rst`, holds every row of the same run.
 
 | Figure | Bench | tt | slow_cold | fast_hot | Specification |
 |---|---|---|---|---|---|
 | Conversion gain, 0.7 GHz | mixer_0g7 | 4.71 dB | 6.22 dB | 3.10 dB | at least 0 dB |
 | Conversion gain, 2.0 GHz | mixer_2g0 | 5.09 dB | 6.40 dB | 3.61 dB | at least 0 dB |
 | Conversion gain, 2.7 GHz | mixer_2g7 | 4.76 dB | 6.12 dB | 3.17 dB | at least 0 dB |
-| Supply power, LO at 1.98 GHz | mixer_2g0 | 307 mW (unmet) | 230 mW | 377 mW | at most 300 mW at tt |
-| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.6 dB | -12.2 dB | -14.2 dB | at most -10 dB |
+| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.03 dB | 0.03 dB | 0.01 dB | at most 0.5 dB |
+| Small-signal gain less the gain at the maximum input | mixer_2g0 | -0.001 dB | -0.003 dB | -0.001 dB | at most 0.2 dB (project) |
+| TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
+| TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.90 dB | 0.31 dB | at most 1 dB (project) |
+| TIA loop phase margin | tia_loop | 91.0 deg | 91.3 deg | 90.2 deg | at least 55 deg |
+| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB (plan) |
 | LO amplifier loop phase margin | lo_amp_loop | 91.0 deg | 91.9 deg | 89.5 deg | at least 45 deg |
 | LO amplifier phase margin at its lower crossing | lo_amp_loop | 143.9 deg | 144.0 deg | 143.4 deg | at least 45 deg (project) |
-| Smallest LO amplifier pair VCE, LO -3 to +6 dBm | lo_drive | 0.68 V | | 0.65 V | at least 0.3 V (project) |
-| Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.07 V | | 3.03 V | at most 3.3 V |
-| Largest npn13G2 VCE | lo_drive | 1.45 V | | 1.54 V | at most 1.6 V |
-| Gain change, LO -3 to +6 dBm | lo_drive | 0.03 dB | | 0.01 dB | at most 0.5 dB |
-| Largest sg13_hv gate voltage, LO stopped for 20 ns | lo_gap | 3.08 V | 3.00 V | 3.04 V | at most 3.3 V (project) |
+| Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
+| Bias start-up, supply ramped from 0 V in 1 us and in 100 us (ramps of 1 us or slower) | startup | 0.05 us | 4.98 us | 0.23 us | at most 10 us |
+| Largest npn13G2 VCE of the bias block, TIA and quad, same ramps | startup | | | 1.54 V | at most 1.6 V at fast_hot (project) |
+| Largest sg13_hv gate voltage of the bias block, TIA and quad, same ramps | startup | 2.69 V | 2.50 V | 3.02 V | at most 3.3 V (project) |
+| Largest reverse VBE of the bias block, TIA and quad, same ramps | startup | 0.78 V | 0.85 V | 0.70 V | at most 1.0 V (project) |
+| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
+| Supply power, LO at 1.98 GHz | mixer_2g0 | 307 mW (unmet) | 230 mW | 377 mW | at most 300 mW at tt |
+| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.6 dB | -12.2 dB | -14.2 dB | at most -10 dB |
+| Largest npn13G2 VCE, whole mixer, LO -3 to +6 dBm | lo_drive | 1.45 V | 1.44 V | 1.54 V | at most 1.6 V |
+| Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.08 V | 3.00 V | 3.03 V | at most 3.3 V |
+| Largest collector current per NX, LO -3 to +6 dBm | lo_drive | 2.30 mA (unmet) | 2.25 mA | 2.31 mA | at most 2.2 mA at tt (plan), 3 mA elsewhere |
+| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.51 V | 0.47 V | 0.51 V | at least 0.3 V (project) |
+| Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.42 V | 0.47 V | at least 0.3 V (project) |
+| Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
+| Largest sg13_hv gate voltage, LO stopped for 20 ns | lo_gap | 3.07 V | 3.01 V | 3.03 V | at most 3.3 V (project) |
 | Largest span, LO stopped for 20 ns | lo_gap | 3.08 V | 2.98 V | 3.07 V | at most 3.10 V (project) |
-| Largest span, chain load stepped 40 to 10 mA | rail_step | 3.08 V | 2.99 V | 3.08 V | at most 3.10 V (project) |
+| Largest span, chain load stepped 40 to 10 mA | rail_step | 3.09 V | 2.99 V | 3.08 V | at most 3.10 V (project) |
 | Worst LO-port S11, 0.68 and 2.68 GHz, -3 to +6 dBm | lo_path | -20.2 dB | -17.4 dB | -18.0 dB | at most -10 dB (project) |
 | Smallest LO amplifier pair VCE, LO path | lo_path | 0.59 V | 0.63 V | 0.56 V | at least 0.3 V (project) |
 | Gate edge at 2.68 GHz, LO path | lo_path | 98 ps | 100 ps | 102 ps | at most 140 ps (project) |
 | Overlap margin at 2.68 GHz, LO path | lo_path | 0.42 V | 0.35 V | 0.48 V | at least 0 V (project) |
+| Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.40 V | 0.34 V | 0.46 V | at least 0 V (project) |
 | Duty at 2.68 GHz, LO path | lo_path | 50.3 % | 50.5 % | 49.8 % | 46 to 54 % (project) |
 | Chain current at 1.98 GHz, LO path | lo_path | 37.2 mA | 33.7 mA | 38.9 mA | 42 mA (plan) |
-| Mixer IIP3 at 2.0 GHz, model | model | | +21.7 dBm | +30.4 dBm | at least +15 dBm |
-| Model minus transistor conversion gain | model | | 0.30 dB | 0.39 dB | at most 0.5 dB |
+| Mixer IIP3 at 2.0 GHz, two tones of -15 dBm, model | model | +27.4 dBm | +21.7 dBm (model only) | +30.4 dBm (model only) | at least +15 dBm (stretch +22 dBm) |
+| Model minus transistor conversion gain at 2.0 GHz | model | 0.27 dB | 0.30 dB | 0.39 dB | at most 0.5 dB |
 
-A blank cell is a figure that this table does not take from the run. In the same run, eight mismatch
-samples of lo_path_2g68 at tt gave 96.7 to 99.2 ps of gate edge, 0.37 to
-0.47 V of overlap margin and 49.9 to 50.9 % duty, and the eight at ss, 3.0 V,
-90 C gave 109.4 to 110.8 ps, 0.37 to 0.45 V and 48.7 to 50.3 %. lo_gap gave
-3.08 V of gate voltage and 3.07 V of span at ff, 3.6 V, -40 C, and 2.96 V
-and 2.97 V at ss, 3.0 V, 90 C. The rail_step figures of that run come from
-the bench with the TIA attached; the committed bench takes the bias block
-alone and gave the same figures at tt, slow_cold and fast_hot.
-
-The rest of this section is from the run of 5e3c184.
-
-| Figure | Bench | tt | slow_cold | fast_hot | Specification |
-|---|---|---|---|---|---|
-| Conversion gain, 0.7 GHz | mixer_0g7 | 4.38 dB | 5.80 dB | 2.80 dB | at least 0 dB |
-| Conversion gain, 2.0 GHz | mixer_2g0 | 4.67 dB | 5.91 dB | 3.25 dB | at least 0 dB |
-| Conversion gain, 2.7 GHz | mixer_2g7 | 4.25 dB | 5.51 dB | 2.78 dB | at least 0 dB |
-| Gain change, LO -3 to +6 dBm, at the maximum input | lo_drive | 0.02 dB | 0.02 dB | 0.02 dB | at most 0.5 dB |
-| Gain at the maximum input below the small-signal gain | mixer_2g0 | 0.001 dB | 0.001 dB | 0.002 dB | at most 0.2 dB (project) |
-| TIA OIP3, worse of two levels 6 dB apart | tia_twotone | +33.7 dBm | +31.0 dBm | +34.5 dBm | at least +20 dBm |
-| TIA intercept difference between the two levels | tia_twotone | 0.44 dB | 0.89 dB | 0.35 dB | at most 1 dB (project) |
-| TIA loop phase margin | tia_loop | 91.0 deg | 91.3 deg | 90.2 deg | at least 55 deg |
-| TIA open-loop gain at 20 MHz | tia_loop | 50.7 dB | 51.1 dB | 50.5 dB | at least 40 dB (plan) |
-| LO amplifier loop phase margin | lo_amp_loop | 56.8 deg | 58.5 deg | 53.8 deg | at least 45 deg |
-| Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
-| Bias start-up, worse of a 1 us and a 100 us ramp | startup | 0.71 us | 4.98 us | 0.43 us | at most 10 us |
-| SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
-| Supply power, LO at 1.98 GHz | mixer_2g0 | 273 mW | 217 mW | 335 mW | at most 300 mW at tt |
-| RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -14.2 dB | -13.6 dB | -14.0 dB | at most -10 dB |
-| Largest npn13G2 VCE | lo_drive | 1.43 V | 1.42 V | 1.53 V | at most 1.6 V |
-| Largest sg13_hv gate voltage, LO started from idle | lo_drive | 3.22 V | 3.13 V | 3.22 V | at most 3.3 V |
-| Largest sg13_hv gate voltage, LO stopped for 20 ns | lo_gap | 4.11 V (unmet) | 3.75 V (unmet) | 3.91 V (unmet) | at most 3.3 V (project) |
-| Smallest TIA npn13G2 VCE, whole mixer at the maximum input | lo_drive | 0.53 V | 0.49 V | 0.52 V | at least 0.3 V (project) |
-| Smallest TIA npn13G2 VCE, TIA at the maximum input | tia_twotone | 0.46 V | 0.42 V | 0.47 V | at least 0.3 V (project) |
-| Largest npn13G2 VCE at the absolute maximum input | tia_overload | 1.55 V | 1.53 V | 1.52 V | at most 1.6 V (project) |
-| Gate edge at 2.68 GHz, LO path | lo_path | 105 ps | 109 ps | 106 ps | at most 140 ps (project) |
-| Overlap margin at 2.68 GHz, LO path | lo_path | 0.32 V | 0.24 V | 0.41 V | at least 0 V (project) |
-| Overlap margin at 2.68 GHz, whole mixer | mixer_2g7 | 0.31 V | 0.22 V | 0.40 V | at least 0 V (project) |
-| Chain current at 1.98 GHz, LO path | lo_path | 34.7 mA | 31.7 mA | 36.1 mA | 42 mA (plan) |
-
-The same run gave 117 ps of gate edge and 0.35 V of overlap margin at ss,
-3.0 V, 90 C (lo_path_2g68). Over eight mismatch samples at tt it gave a TIA
-OIP3 of +33.6 to +34.2 dBm (tia_twotone), a DC current per switch of 0.15 mA
-or less and a smallest TIA VCE of 0.43 to 0.47 V, and an overlap
-margin of 0.29 to 0.37 V at 2.68 GHz (lo_path_2g68), all within their rows.
+A blank cell is a corner that the row does not judge. Over eight
+fixed-seed mismatch samples at tt the same run gave a TIA OIP3 of +33.6 to
++34.2 dBm, a DC current per switch of 0.14 mA or less and a smallest TIA
+VCE of 0.43 to 0.47 V (tia_twotone), and an overlap margin of 0.37 to
+0.47 V at 2.68 GHz (lo_path_2g68). The eight samples at ss, 3.0 V, 90 C gave
+109.5 to 111.0 ps of gate edge, 0.37 to 0.45 V of overlap margin and 48.6
+to 50.4 % duty.
 
 Mixer IIP3 comes from the Verilog-A model (`model/ilomix.va`), which the
 `model` bench fits at each corner from block runs of the LO path, one switch
 of the quad and the TIA, and runs with two tones at 2.000 and 2.005 GHz. The
 same bench compares the model's conversion gain at 2.0 GHz with one
 whole-mixer transistor run. The datasheet, `doc/datasheet.rst`, describes the
-model, its coefficients and where each comes from. The figures below come
-from the same sign-off run as the table above. The transistors, run once
-outside CI with `make iip3-transistor` at tt, gave an IIP3 of +23.3 dBm at
-two tones of -15 dBm, 4.5 dB below the model, and the cause of the
-difference was not found (datasheet, Behavioural model).
-
-| Figure | Bench | tt | slow_cold | fast_hot | Specification |
-|---|---|---|---|---|---|
-| Mixer IIP3 at 2.0 GHz, two tones of -15 dBm, model | model | +27.8 dBm | +22.5 dBm | +30.3 dBm | at least +15 dBm (stretch +22 dBm) |
-| Model minus transistor conversion gain at 2.0 GHz | model | 0.02 dB | 0.04 dB | 0.06 dB | at most 0.5 dB |
+model, its coefficients and where each comes from. The transistors, run once
+outside CI with `make iip3-transistor` at tt on an earlier revision, gave an
+IIP3 of +23.3 dBm at two tones of -15 dBm, 4.5 dB below the model of that
+revision, and the cause of the difference was not found (datasheet,
+Behavioural model). The model is not held to the transistors at slow_cold
+or fast_hot. How far its +21.7 and +30.4 dBm there lie from the transistors
+has not been measured, and at tt the model read high.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench holds the switches in one state and adds the folding factor pi^2/4
@@ -173,6 +138,21 @@ RF at its maximum input. At the absolute maximum input the output clips, and
 NMOS diodes across the TIA collectors and diode pairs across the followers
 hold every npn13G2 at 1.55 V or less (tia_overload).
 
+At power-up the tails come on with the supply, faster than the bleeder servo
+can slew its gate line, so the TIA and its replica lose their collectors for
+a moment. An NMOS from the servo output to the replica's output then pulls
+the bleeders on until the replica is within a VT of its target, and two
+diodes hold the replica's follower cascode base within two VBE of the
+replica collector. In the rail catch, whose sense stays off until its slow
+trim lifts it, the mirror drives the source's base through a PMOS cascode
+on VSSL, and a base-collector diode keeps that base within 0.85 V below the
+rail. The startup bench ramps the supply from 0 V in 1 us and in 100 us and
+holds every device of the bias block, the TIA and the quad to its limits
+through both ramps (rows startup_gate_stress, startup_reverse_vbe and, at
+3.6 V and 90 C, startup_npn_vce). The supply may rise from 0 V to VDD in
+1 us or slower. The LO path is not in these rows, and at the other corners
+the 1 us ramp gives up to 1.81 V of VCE (`signoff/pending`).
+
 ## Drawn blocks
 
 The switching quad and the LO chain are drawn, each by one klayout.db script
@@ -181,12 +161,16 @@ GDS to `build/gds/`, and `make extracted` extracts them with Magic
 (capacitance only) and merges the parallel fingers back into one device a
 switch or stage, which is the netlist the whole-mixer benches simulate. Each
 block has a configuration of its own of kind analog, which runs DRC, LVS,
-extraction and one row on the block alone.
+extraction and one row on the block alone. The sizes are those that the
+layout scripts print, and the areas and figures come from the runs of these
+configurations in the clean-clone CI run of 7e89d98, which passed DRC and
+LVS (12 devices and 9 ports of the quad, 52 devices and 7 ports of the
+chain).
 
 | Block | Size | Area | Figure at tt, extracted | Configuration |
 |---|---|---|---|---|
 | quad | 129.0 x 94.9 um | 12,240 um2 | on-resistance 8.07 ohm | `signoff/quad.toml` |
-| lo_chain | 186.9 x 158.9 um | 29,707 um2 | worst gate edge at 2.68 GHz 113 ps | `signoff/lo_chain.toml` |
+| lo_chain | 206.0 x 124.9 um | 25,738 um2 | worst gate edge at 2.68 GHz 104 ps | `signoff/lo_chain.toml` |
 
 The quad's four switches are split into two segments each, placed
 mirror-symmetric in one row so that every switch, and so each phase pair,
@@ -206,14 +190,15 @@ draws the two pictures below from the GDS.
 The chain's edge bench, `signoff sim signoff/lo_chain.toml chain_edge` on
 the extracted chain and quad, driven by 0.7 V sines through 50 ohm in place
 of the limiter, gave these worst 10 to 90 % gate edges at 2.68 GHz and the
-plateau-to-plateau swing of LOP and LON.
+plateau-to-plateau swing of LOP and LON, in the CI run of 7e89d98 and, at
+90 C, in a `signoff sim` run of the same revision.
 
 | Corner | Worst edge | Swing |
 |---|---|---|
-| tt | 112.7 ps | 2.87 V |
-| slow_cold | 114.6 ps | 2.80 V |
-| fast_hot | 112.4 ps | 2.86 V |
-| slow_cold at 90 C | 118.6 ps | 2.52 V |
+| tt | 104.0 ps | 2.94 V |
+| slow_cold | 105.1 ps | 2.90 V |
+| fast_hot | 105.4 ps | 2.86 V |
+| slow_cold at 90 C | 110.8 ps | 2.56 V |
 
 ## TIA and bias block
 
@@ -272,7 +257,7 @@ gave +23.3 dBm at the maximum input, 4.5 dB below the model. `make im3` is
 the older two-tone run at -21 and -18 dBm a tone with a one-tone floor
 beside it. On an earlier cut of the chain it resolved no product above the
 tone's settling skirt, about 4.5 hours of CPU time. `make probes` regenerates the stress probes of
-lo_drive, tia_overload and lo_gap after a netlist change, and a test fails
+lo_drive, tia_overload, lo_gap and startup after a netlist change, and a test fails
 while they are stale.
 
 After a sign-off run, `make datasheet RUN=build/signoff/ilomix LABEL="sign-off
