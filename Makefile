@@ -50,7 +50,7 @@ lo-gap-long: extracted
 clean:
 	rm -rf build
 
-# Regenerate the stress probes of lo_drive, tia_overload, lo_gap and startup
+# Regenerate the stress probes of lo_drive, tia_overload, lo_gap, startup and startup_lo
 probes:
 	$(PYTHON) benches/probes.py --top ilomix --instance xdut --nets rf lo ifp ifn vdd 0 --headroom xtia \
 		--out $(PROBES_DIR)/stress.spi cells/ilomix.spice cells/balun_rf.spice \
@@ -63,6 +63,8 @@ probes:
 	$(PYTHON) benches/probes.py --top startup_path --instance xpath \
 		--nets vdd 0 vcm vg0 vssl vtail vcasc vbleed vfcasc vsink ifp ifn \
 		--out $(PROBES_DIR)/startup_stress.spi benches/startup_path.spi cells/quad.spice cells/tia.spice cells/bias.spice
+	$(PYTHON) benches/probes.py --top startup_lo_path --instance xpath --nets lo vdd 0 \
+		--out $(PROBES_DIR)/startup_lo_stress.spi benches/startup_lo_path.spi cells/lo_amp.spice cells/limiter.spice
 
 # Draw the quad and the LO chain
 layout: $(BLOCKS:%=build/gds/%.gds)
