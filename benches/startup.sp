@@ -1,7 +1,7 @@
 Bias start-up from a fast and a slow supply ramp
-* The supply ramps from 0 V in 1, 2, 5, 10 and 100 us, and each run starts
-* from all nodes at zero, so the reference must leave its zero-current state
-* by itself. The bias currents are recorded as the voltages that set them: the
+* The supply ramps from 0 V in 20 us, the fastest ramp of the datasheet's
+* supply ramp row, and in 100 us, and each run starts from all nodes at
+* zero, so the reference must leave its zero-current state by itself. The bias currents are recorded as the voltages that set them: the
 * PTAT resistor, the tail and sink mirrors, the bleeder gate drive, VCM and
 * the chain span. Every device of the bias block, the TIA and the quad is
 * held to its voltage limits through every ramp, the settling after it
@@ -10,7 +10,7 @@ Bias start-up from a fast and a slow supply ramp
 * stress spike lasts 25 to 50 ns.
 
 .include "$ROOT/benches/startup_path.spi"
-.param ramp = 1u
+.param ramp = 20u
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 
@@ -22,10 +22,10 @@ Rchain vdd vssl 87
 set wr_singlescale
 set wr_vecnames
 
-* Run the fast ramp, 14 us after it
+* Run the fast ramp, 10 us after it
 save vdd xpath.xbias.ea vtail vsink vbleed vcm vssl vcasc vfcasc
 .include "$ROOT/benches/startup_stress.save.spi"
-tran 1n 15u 0 1n uic
+tran 1n 30u 0 1n uic
 .include "$ROOT/benches/span.spi"
 .include "$ROOT/benches/startup_stress.spi"
 let ib_ref = v(xpath.xbias.ea)
@@ -39,43 +39,7 @@ let ib_fcasc = v(vfcasc)
 wrdata startup_fast.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
 let span_now = vecmax(v(vdd) - v(vssl))
 .include "$ROOT/benches/span_max.spi"
-echo "startup, 1 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
-
-* Run the 2 us ramp, 6 us after it
-alterparam ramp = 2u
-.include "$ROOT/benches/reset.spi"
-save vdd vssl
-.include "$ROOT/benches/startup_stress.save.spi"
-tran 1n 8u 0 1n uic
-.include "$ROOT/benches/span.spi"
-.include "$ROOT/benches/startup_stress.spi"
-let span_now = vecmax(v(vdd) - v(vssl))
-.include "$ROOT/benches/span_max.spi"
-echo "startup, 2 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
-
-* Run the 5 us ramp, 6 us after it
-alterparam ramp = 5u
-.include "$ROOT/benches/reset.spi"
-save vdd vssl
-.include "$ROOT/benches/startup_stress.save.spi"
-tran 1n 11u 0 1n uic
-.include "$ROOT/benches/span.spi"
-.include "$ROOT/benches/startup_stress.spi"
-let span_now = vecmax(v(vdd) - v(vssl))
-.include "$ROOT/benches/span_max.spi"
-echo "startup, 5 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
-
-* Run the 10 us ramp, 6 us after it
-alterparam ramp = 10u
-.include "$ROOT/benches/reset.spi"
-save vdd vssl
-.include "$ROOT/benches/startup_stress.save.spi"
-tran 1n 16u 0 1n uic
-.include "$ROOT/benches/span.spi"
-.include "$ROOT/benches/startup_stress.spi"
-let span_now = vecmax(v(vdd) - v(vssl))
-.include "$ROOT/benches/span_max.spi"
-echo "startup, 10 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
+echo "startup, 20 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
 
 * Run the slow ramp, 30 us after it
 alterparam ramp = 100u

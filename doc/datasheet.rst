@@ -87,9 +87,11 @@ Operating conditions
      - The chain's rail regulator is in dropout at 3.0 V, where the chain
        runs on the whole supply.
    * - Supply ramp
-     - 0 V to VDD in 1 us or slower
-     - The rows on start-up and on device voltages at power-up cover 1 us
-       and 100 us ramps of the bias block, the TIA and the quad.
+     - 0 V to VDD in 20 us or slower
+     - A faster ramp lifts the LO chain's span above the 3.3 V gate limit.
+       The start-up rows cover 20 us and 100 us ramps of the bias block, the
+       TIA and the quad, and a 20 us ramp of the LO amplifier and the
+       limiter with the LO on.
    * - Temperature
      - -40 to 90 C
      -
@@ -412,14 +414,31 @@ follower holding the supply. In the rail catch the sense is off until its
 slow trim lifts it, so the mirror drives the source's base through a PMOS
 cascode whose gate is on VSSL, and an npn13G2 base-collector diode from
 VSSL keeps that base within about 0.85 V below the rail, which starts at
-VDD. The startup bench ramps the supply from 0 V to VDD in 1 us and in
-100 us, with the bias block, the TIA and the quad, and takes every device
-of them through both ramps and the settling after each. Its rows hold every
-gate within 3.3 V at every corner and at ff, 3.6 V, -40 C
-(``startup_gate_stress``), every npn13G2 within 1.0 V of reverse VBE at
-every corner (``startup_reverse_vbe``) and within 1.6 V of VCE at 3.6 V and
-90 C (``startup_npn_vce``). The LO amplifier, the limiter and the LO
-chain are not in these rows.
+VDD.
+
+The supply must rise from 0 V to VDD in 20 us or slower. While VDD is
+below the span's target the rail's error amplifier holds the shunt fully
+on, and once VDD passes the target it takes about 0.5 us to let VSSL rise,
+so a ramp of 1 to 10 us carries the span, and with it the chain's gates, up
+to 3.51 V (Design failures, "Span and LO amplifier through a fast supply
+ramp"). The startup bench ramps the supply in 20 us and in 100 us, with the
+bias block, the TIA and the quad, at a step of 1 ns or less, and takes
+every device of them and the chain's span VDD - VSSL through both ramps and
+the settling after each. Its rows hold every gate within 3.3 V at every
+corner and at ff, 3.6 V, -40 C (``startup_gate_stress``), the span within
+3.3 V at every corner, with tt and ss transistors at 3.6 V and 90 C, and at
+ff, 3.6 V, -40 C (``startup_span`` and its crossings), every npn13G2 within
+1.0 V of reverse VBE at every corner
+(``startup_reverse_vbe``) and within 1.6 V of VCE at 3.6 V and 90 C with
+ff, tt and ss transistors (``startup_npn_vce``, ``startup_npn_vce_hot``).
+The startup_lo bench ramps the LO amplifier and the limiter in 20 us with
+the LO at 0 dBm and 1.98 GHz from the start, and its rows hold their
+npn13G2 within 1.6 V of VCE at 3.6 V and 90 C with the same three
+transistor corners (``startup_lo_npn_vce`` and its crossing) and their
+gates within 3.3 V at the same corners (``startup_lo_gate_stress`` and its
+crossing). The LO
+chain stands in these rows by its span, which its rail-to-rail stages put
+across their gates.
 
 The table gives the largest voltages of the run at 3.6 V and 90 C
 (fast_hot) and over every corner.
@@ -470,11 +489,9 @@ These items of the project's pending list (``signoff/pending``, which
   are not built yet.
 - The supply power at tt (307 mW against 300 mW) and the largest current
   per NX at tt (2.30 mA against the plan's 2.2 mA) are not met.
-- Through a 1 us supply ramp the bias block and the TIA reach up to 1.81 V
-  of VCE at slow_cold, 1.61 V at tt, 1.604 V at ss, 3.0 V, 90 C and
-  1.62 V at ff, 3.6 V, -40 C, where
-  no row holds them (Design failures, "Device voltages at power-up"), and
-  no row holds the LO path through a supply ramp.
+- Through a 20 us supply ramp the bias block and the TIA reach 1.66 V of
+  VCE at slow_cold, where no row holds them (Design failures, "Device
+  voltages at power-up").
 
 Regenerating the tables and plots
 ---------------------------------

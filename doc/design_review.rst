@@ -409,3 +409,9 @@ which is built yet, so their rows say so.
      - Fails device limits
      - Bleeder boost, replica cascode clamp, mirror cascode on VSSL.
      - Rows startup_npn_vce and startup_gate_stress.
+   * - DR-25
+     - A 1 to 10 us supply ramp lifts the chain span to 3.51 V, and
+       LO amplifier XQB to 1.91 V of VCE with ss at 3.6 V, 90 C.
+     - Fails device limits
+     - Supply ramp stated as 20 us or slower.
+     - Rows startup_span, startup_lo_npn_vce and their crossings.

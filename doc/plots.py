@@ -20,10 +20,14 @@ STRESS_ROWS = (
     ("tia_overload_gate_stress", "Largest sg13_hv gate voltage of the quad, TIA and bias block at the"
                                  " absolute maximum input"),
     ("lo_gap_gate_stress", "Largest sg13_hv gate voltage of the LO path, LO stopped for 20 ns"),
-    ("startup_npn_vce", "Largest npn13G2 VCE of the bias block, TIA and quad through a 1 us and a 100 us"
+    ("startup_npn_vce", "Largest npn13G2 VCE of the bias block, TIA and quad through a 20 us and a 100 us"
                         " supply ramp"),
-    ("startup_gate_stress", "Largest sg13_hv gate voltage of the bias block, TIA and quad through a 1 us and a"
+    ("startup_gate_stress", "Largest sg13_hv gate voltage of the bias block, TIA and quad through a 20 us and a"
                             " 100 us supply ramp"),
+    ("startup_span", "Largest LO chain span VDD - VSSL, which its stages put across their gates, through the"
+                     " same ramps"),
+    ("startup_lo_npn_vce", "Largest npn13G2 VCE of the LO amplifier and limiter through a 20 us supply ramp,"
+                           " LO 0 dBm at 1.98 GHz"),
 )
 
 

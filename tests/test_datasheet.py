@@ -280,11 +280,12 @@ def test_plot_script_fails_on_a_missing_record(tmp_path):
     (run / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
     names = [spec["name"] for spec in datasheet.read_config(ROOT / "signoff" / "ilomix.toml")["spec"]]
     stress = ["npn_breakdown", "tia_overload_vce", "dr1_reverse_vbe", "hv_gate_stress",
-              "tia_overload_gate_stress", "lo_gap_gate_stress", "startup_npn_vce", "startup_gate_stress"]
+              "tia_overload_gate_stress", "lo_gap_gate_stress", "startup_npn_vce", "startup_gate_stress",
+              "startup_span", "startup_lo_npn_vce"]
     assert set(stress) <= set(names)
     (run / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n" + "".join(f"{name},fast_hot,1.5,V,schematic\n" for name in stress))
-    for bench in ("lo_drive", "tia_overload", "lo_gap", "startup"):
+    for bench in ("lo_drive", "tia_overload", "lo_gap", "startup", "startup_lo"):
         cells(run, bench, "fast_hot", "* quad, extracted by the project\n")
     for cell in ("quad", "lo_chain"):
         (tmp_path / "signoff" / cell).mkdir()

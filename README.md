@@ -48,7 +48,7 @@ results table, `doc/results.rst`, holds every row of the same run.
 | LO amplifier loop phase margin | lo_amp_loop | 91.0 deg | 91.9 deg | 89.5 deg | at least 45 deg |
 | LO amplifier phase margin at its lower crossing | lo_amp_loop | 143.9 deg | 144.0 deg | 143.4 deg | at least 45 deg (project) |
 | Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
-| Bias start-up, supply ramped from 0 V in 1 us and in 100 us (ramps of 1 us or slower) | startup | 0.05 us | 4.98 us | 0.23 us | at most 10 us |
+| Bias start-up, supply ramped from 0 V in 20 us and in 100 us (ramps of 20 us or slower) | startup | 0.05 us | 4.98 us | 0.23 us | at most 10 us |
 | Largest npn13G2 VCE of the bias block, TIA and quad, same ramps | startup | | | 1.54 V | at most 1.6 V at fast_hot (project) |
 | Largest sg13_hv gate voltage of the bias block, TIA and quad, same ramps | startup | 2.69 V | 2.50 V | 3.02 V | at most 3.3 V (project) |
 | Largest reverse VBE of the bias block, TIA and quad, same ramps | startup | 0.78 V | 0.85 V | 0.70 V | at most 1.0 V (project) |
@@ -146,12 +146,17 @@ diodes hold the replica's follower cascode base within two VBE of the
 replica collector. In the rail catch, whose sense stays off until its slow
 trim lifts it, the mirror drives the source's base through a PMOS cascode
 on VSSL, and a base-collector diode keeps that base within 0.85 V below the
-rail. The startup bench ramps the supply from 0 V in 1 us and in 100 us and
-holds every device of the bias block, the TIA and the quad to its limits
-through both ramps (rows startup_gate_stress, startup_reverse_vbe and, at
-3.6 V and 90 C, startup_npn_vce). The supply may rise from 0 V to VDD in
-1 us or slower. The LO path is not in these rows, and at the other corners
-the 1 us ramp gives up to 1.81 V of VCE (`signoff/pending`).
+rail. The supply may rise from 0 V to VDD in 20 us or slower: a faster ramp
+lifts the LO chain's span VDD - VSSL, which the chain's stages put across
+their gates, above 3.3 V, because the rail's error amplifier takes about
+0.5 us to release the shunt once VDD passes the span's target. The startup
+bench ramps the supply in 20 us and in 100 us and holds every device of the
+bias block, the TIA and the quad, and the span, to its limits through both
+ramps (rows startup_gate_stress, startup_span, startup_reverse_vbe and, at
+3.6 V and 90 C with ff, tt and ss transistors, startup_npn_vce). The
+startup_lo bench holds the LO amplifier and the limiter through a 20 us ramp
+with the LO on (startup_lo_npn_vce). At slow_cold the 20 us ramp gives
+1.66 V of VCE, where no row holds it (`signoff/pending`).
 
 ## Drawn blocks
 
