@@ -28,7 +28,7 @@ while the LO amplifier, the limiter, the TIA and the bias block are
 schematics. The LO path figures take the extracted chain and quad too, and
 the other block figures come from the schematic. Every figure in this
 section comes from one `signoff run signoff/ilomix.toml`, run by `.ci/run`
-in a clean clone of revision 7e89d98 with an empty HOME (771 s of wall time
+in a clean clone of revision 155b99f with an empty HOME (1160 s of wall time
 for the whole of `.ci/run`). It ended SIGNOFF OPEN for ilomix, because the
 supply power at tt and the current per NX at tt miss and both are on
 `signoff/pending`, and SIGNOFF PASS for quad and lo_chain. The datasheet's
@@ -48,10 +48,12 @@ results table, `doc/results.rst`, holds every row of the same run.
 | LO amplifier loop phase margin | lo_amp_loop | 91.0 deg | 91.9 deg | 89.5 deg | at least 45 deg |
 | LO amplifier phase margin at its lower crossing | lo_amp_loop | 143.9 deg | 144.0 deg | 143.4 deg | at least 45 deg (project) |
 | Smallest bias loop phase margin | bias_loop | 58.4 deg | 58.1 deg | 58.3 deg | at least 45 deg |
-| Bias start-up, supply ramped from 0 V in 20 us and in 100 us (ramps of 20 us or slower) | startup | 0.05 us | 4.98 us | 0.23 us | at most 10 us |
-| Largest npn13G2 VCE of the bias block, TIA and quad, same ramps | startup | | | 1.54 V | at most 1.6 V at fast_hot (project) |
-| Largest sg13_hv gate voltage of the bias block, TIA and quad, same ramps | startup | 2.69 V | 2.50 V | 3.02 V | at most 3.3 V (project) |
-| Largest reverse VBE of the bias block, TIA and quad, same ramps | startup | 0.78 V | 0.85 V | 0.70 V | at most 1.0 V (project) |
+| Bias start-up, supply ramped from 0 V in 20 us and in 100 us (ramps of 20 us or slower) | startup | 1.97 us | 4.98 us | 0 us (settled within the ramp) | at most 10 us |
+| Largest npn13G2 VCE of the bias block, TIA and quad, same ramps | startup | | | 1.53 V | at most 1.6 V at 3.6 V, 90 C; 1.53 V with tt and with ss there (project) |
+| Largest sg13_hv gate voltage of the bias block, TIA and quad, same ramps | startup | 2.31 V | 2.01 V | 2.62 V | at most 3.3 V (project) |
+| Largest reverse VBE of the bias block, TIA and quad, same ramps | startup | 0.75 V | 0.83 V | 0.66 V | at most 1.0 V (project) |
+| Largest LO chain span VDD - VSSL, same ramps | startup | 3.19 V | 2.97 V | 3.17 V | at most 3.3 V; 3.21 V with ss at 3.6 V, 90 C (project) |
+| Largest npn13G2 VCE of the LO amplifier and limiter, 20 us ramp, LO on | startup_lo | | | 1.44 V | at most 1.6 V at 3.6 V, 90 C; 1.45 V with tt and with ss there (project) |
 | SSB noise figure at 2.0 GHz, estimate from .noise | noise | 9.1 dB | | | at most 14 dB |
 | Supply power, LO at 1.98 GHz | mixer_2g0 | 307 mW (unmet) | 230 mW | 377 mW | at most 300 mW at tt |
 | RF-port S11 at 2.0 GHz (stretch) | mixer_2g0 | -13.6 dB | -12.2 dB | -14.2 dB | at most -10 dB |
