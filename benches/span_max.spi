@@ -1,5 +1,6 @@
 * Largest span so far
-* Control lines, included after each run once span_now holds its largest VDD - VSSL.
+* Control lines, included after each transient.
+let span_now = vecmax(v(vdd) - v(vssl))
 if $?span_max = 0
   set span_max = -1
 end

@@ -1,9 +1,10 @@
 Bias start-up from a fast and a slow supply ramp
 * The supply ramps from 0 V in 20 us, the fastest ramp of the datasheet's
 * supply ramp row, and in 100 us, and each run starts from all nodes at
-* zero, so the reference must leave its zero-current state by itself. The bias currents are recorded as the voltages that set them: the
-* PTAT resistor, the tail and sink mirrors, the bleeder gate drive, VCM and
-* the chain span. Every device of the bias block, the TIA and the quad is
+* zero, so the reference must leave its zero-current state by itself. The
+* bias currents are recorded as the voltages that set them: the PTAT
+* resistor, the tail and sink mirrors, the bleeder gate drive, VCM and the
+* chain span. Every device of the bias block, the TIA and the quad is
 * held to its voltage limits through every ramp, the settling after it
 * included, and so is the chain's span VDD - VSSL, which its rail-to-rail
 * stages put across their gates. Every run steps at 1 ns or less, because a
@@ -37,7 +38,6 @@ let ib_rail = v(vdd) - v(vssl)
 let ib_casc = v(vcasc)
 let ib_fcasc = v(vfcasc)
 wrdata startup_fast.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
-let span_now = vecmax(v(vdd) - v(vssl))
 .include "$ROOT/benches/span_max.spi"
 echo "startup, 20 us ramp: span $&span_now V, largest npn13G2 VCE $stress_vce V, largest sg13_hv gate voltage $stress_vgs V"
 
@@ -57,7 +57,6 @@ let ib_vcm = v(vcm)
 let ib_rail = v(vdd) - v(vssl)
 let ib_casc = v(vcasc)
 let ib_fcasc = v(vfcasc)
-let span_now = vecmax(v(vdd) - v(vssl))
 .include "$ROOT/benches/span_max.spi"
 wrdata startup_slow.txt vdd ib_ref ib_tail ib_sink ib_bleed ib_vcm ib_rail ib_casc ib_fcasc
 

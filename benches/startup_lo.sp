@@ -1,9 +1,10 @@
 LO amplifier and limiter through supply ramps
 * The supply ramps from 0 V in 20 us, the fastest ramp of the datasheet's
 * supply ramp row, with the LO at 0 dBm and 1.98 GHz from a 50 ohm source
-* from t = 0, and the run starts from all nodes at zero. Every npn13G2 and sg13_hv device of the LO amplifier and the limiter
-* is held to its voltage limits through the ramp and 2 us after it. Every run
-* steps at 1 ns or less, because a stress spike lasts 25 to 50 ns.
+* from t = 0, and the run starts from all nodes at zero. Every npn13G2 and
+* sg13_hv device of the LO amplifier and the limiter is held to its voltage
+* limits through the ramp and 2 us after it, at a step of 1 ns or less,
+* because a stress spike lasts 25 to 50 ns.
 
 .include "$ROOT/benches/startup_lo_path.spi"
 * Relax reltol to 1e-3: against 1e-4 the largest VCE of a 1 us ramp at
