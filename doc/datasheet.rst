@@ -428,17 +428,16 @@ the settling after each. Its rows hold every gate within 3.3 V at every
 corner and at ff, 3.6 V, -40 C (``startup_gate_stress``), the span within
 3.3 V at every corner, with tt and ss transistors at 3.6 V and 90 C, and at
 ff, 3.6 V, -40 C (``startup_span`` and its crossings), every npn13G2 within
-1.0 V of reverse VBE at every corner
-(``startup_reverse_vbe``) and within 1.6 V of VCE at 3.6 V and 90 C with
-ff, tt and ss transistors (``startup_npn_vce``, ``startup_npn_vce_hot``).
+1.0 V of reverse VBE at every corner (``startup_reverse_vbe``) and within
+1.6 V of VCE at 3.6 V and 90 C with ff, tt and ss transistors
+(``startup_npn_vce``, ``startup_npn_vce_hot``).
 The startup_lo bench ramps the LO amplifier and the limiter in 20 us with
 the LO at 0 dBm and 1.98 GHz from the start, and its rows hold their
 npn13G2 within 1.6 V of VCE at 3.6 V and 90 C with the same three
 transistor corners (``startup_lo_npn_vce`` and its crossing) and their
 gates within 3.3 V at the same corners (``startup_lo_gate_stress`` and its
-crossing). The LO
-chain stands in these rows by its span, which its rail-to-rail stages put
-across their gates.
+crossing). The LO chain stands in these rows by its span, which its
+rail-to-rail stages put across their gates.
 
 The table gives the largest voltages of the run at 3.6 V and 90 C
 (fast_hot) and over every corner.

@@ -850,8 +850,8 @@ start-up rows run a 20 us and a 100 us ramp, and the LO amplifier a 20 us
 ramp with the LO on. In ``signoff sim`` runs of the startup bench at 20 us
 the span stays at or below 3.21 V at every corner and crossing, and the
 largest VCE at 3.6 V and 90 C is 1.53 V; in those of startup_lo the largest
-VCE is 1.46 V, with ss transistors at 3.6 V and 90 C. At slow_cold
-the 20 us ramp still gives 1.66 V on XQRG and the TIA follower cascodes,
-where no row holds it, so that case stays on ``signoff/pending``. A circuit that holds a 1 us ramp
-needs a rail loop that tracks the supply through the ramp rather than one
-that recovers from saturation.
+VCE is 1.46 V, with ss transistors at 3.6 V and 90 C. At slow_cold the
+20 us ramp still gives 1.66 V on XQRG and the TIA follower cascodes, where
+no row holds it, so that case stays on ``signoff/pending``. A circuit that
+holds a 1 us ramp needs a rail loop that tracks the supply through the ramp
+rather than one that recovers from saturation.

@@ -155,9 +155,10 @@ their gates, above 3.3 V, because the rail's error amplifier takes about
 bench ramps the supply in 20 us and in 100 us and holds every device of the
 bias block, the TIA and the quad, and the span, to its limits through both
 ramps (rows startup_gate_stress, startup_span, startup_reverse_vbe and, at
-3.6 V and 90 C with ff, tt and ss transistors, startup_npn_vce). The
-startup_lo bench holds the LO amplifier and the limiter through a 20 us ramp
-with the LO on (startup_lo_npn_vce). At slow_cold the 20 us ramp gives
+3.6 V and 90 C with ff, tt and ss transistors, startup_npn_vce and
+startup_npn_vce_hot). The startup_lo bench holds the LO amplifier and the
+limiter through a 20 us ramp with the LO on (startup_lo_npn_vce and
+startup_lo_npn_vce_hot). At slow_cold the 20 us ramp gives
 1.66 V of VCE, where no row holds it (`signoff/pending`).
 
 ## Drawn blocks
